@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a
+second reading of the plan and the specification added four cases. Each finding
+below names the failing case, its severity, the fix, and the bench or run that
+covers it. Where the covering item is not built yet, the finding is on the
+pending list (``signoff/pending``) under the key given.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A pump cleared after 16 idle periods shares into empty capacitors after
+       eight reads, so the next recycling write costs 0.815 of a fast write.
+     - high
+     - The pump is cleared only at reset and warmed by one share with a
+       precharged column. Every switch is NMOS, so leakage drains toward vss.
+     - charge bench: ``ratio`` is the worst write of a traffic with writes after
+       eight reads; ``first_ratio``, ``steady_ratio``, ``cold_ratio``,
+       ``pump_min_v`` and ``pump_max_v`` are printed
+   * - 2
+     - Free-running flip-flops at 200 MHz take about 5 uA each, so 26 of them
+       push the macro past the 200 uA row.
+     - high
+     - Request inputs are latches gated by ``ready``. The sequencer keeps a few
+       state flip-flops and no idle counter, on its own supply pin ``vddl``.
+     - current bench: ``avg_ua`` and ``vddl_ua``
+   * - 3
+     - A registered address and a flip-flop word-line enable put read access at
+       2.75 to 3.1 ns at ss, 1.62 V, 125 C.
+     - high
+     - Input latches are open while clk is low, so the predecode settles before
+       the capturing edge. The read word line is a clock-high pulse from a kit
+       clock gate.
+     - read bench: ``access_ns`` with ``wordline_ns``, ``sae_ns`` and
+       ``split_mv``
+   * - 4
+     - Phases switched on one edge overlap by the decoder delay, and the pump
+       pushes its charge into an open cell or through the write driver.
+     - high
+     - Precharge, share, write and recycle own separate half periods with a
+       half-period gap, made by kit clock-gate cells.
+     - charge bench: ``gap_ns`` (2 ns wanted); pattern benches:
+       ``wl_unselected_max_v`` (below 0.3 V wanted)
+   * - 5
+     - Half-selected columns discharge their bit lines and eat the saving.
+     - medium
+     - The row decoder takes all six address bits, so a word line opens only the
+       four cells of its word.
+     - charge bench: ``unselected_fc`` and a ratio over all four columns of the
+       bit
+   * - 6
+     - Pump switch drive can cost more than the pump saves.
+     - medium
+     - Minimum NMOS switches, one line for S3 and S5, and the data select shared
+       with the write driver.
+     - charge bench: ``total_ratio`` (stretch row)
+   * - 7
+     - 256 minimum cells leak 6 to 7.5 uA at ff, 125 C against the 5 uA stretch
+       row.
+     - medium
+     - Longer cell NMOS where read SNM and write trip still hold.
+     - standby bench: ``ua`` at ff
+   * - 8
+     - Ten pattern runs with mismatch and faults overrun the CI time.
+     - medium
+     - The charge bench simulates one bit, the pattern uses eight words, and the
+       planted fault aims at the short SNM bench.
+     - CI log: minutes of the whole run
+   * - 9
+     - Arithmetic slip in the ratio for a = 3.
+     - low
+     - Corrected to 0.684.
+     - none needed
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - After a long idle the pump has leaked empty, and the next recycling
+       write misses the charge limit. The fixed traffic pauses only for eight
+       reads, so ``ratio`` does not see it.
+     - high
+     - Open. A periodic re-share while idle is the candidate fix, and its charge
+       must be printed.
+     - charge bench prints ``cold_ratio`` after 1 us of idle at every corner;
+       pending key ``idle_pump_refresh``
+   * - 11
+     - The extracted rows (charge ratio at typical, read access) pass on the
+       schematic while drawn parasitics could push them over.
+     - high
+     - The bit slice gets a configuration of kind analog, and the charge and
+       read benches take its extracted netlist once it is drawn.
+     - pending keys ``extracted_charge_ratio_tt``, ``extracted_read_access`` and
+       ``bitslice_layout``
+   * - 12
+     - Read access is simulated with the synthesised sequencer, without the
+       routed clock tree and port buffers.
+     - medium
+     - Simulate the flow's routed netlist with its wire loads once the flow is
+       built.
+     - pending key ``routed_sequencer``
+   * - 13
+     - 56 of the 64 word lines are never selected in a transistor run, so a
+       miswired final gate would pass.
+     - medium
+     - A recorded typical-corner run that writes all 64 words with
+       address-dependent data and its complement and reads them back, kept out
+       of CI for its length.
+     - pending key ``all_words_run``

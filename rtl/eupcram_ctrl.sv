@@ -1,0 +1,180 @@
+module eupcram_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       req,
+    input  logic       we,
+    input  logic       mode,
+    input  logic [5:0] addr,
+    input  logic [3:0] din,
+    output logic       ready,
+    output logic [5:0] a,
+    output logic [3:0] d,
+    output logic       pre_n,
+    output logic       col_en,
+    output logic       wl_en,
+    output logic       wen,
+    output logic       share,
+    output logic       recycle,
+    output logic       clear,
+    output logic       rd
+);
+
+    logic       clearing;
+    logic       busy;
+    logic [1:0] step;
+    logic       idle;
+    logic       inputs_closed;
+    logic       request;
+    logic       writing;
+    logic       recycling;
+    logic [5:0] address;
+    logic [3:0] data;
+
+    // input latches
+    assign idle = !busy && !clearing;
+    assign inputs_closed = clk || !idle;
+
+    // Reset clears the latches too, so a and d are never unknown after reset.
+    (* keep *) sky130_fd_sc_hd__dlrtn_1 request_latch (
+        .D(req), .GATE_N(inputs_closed), .RESET_B(rst_n), .Q(request)
+    );
+    (* keep *) sky130_fd_sc_hd__dlrtn_1 write_latch (
+        .D(we), .GATE_N(inputs_closed), .RESET_B(rst_n), .Q(writing)
+    );
+    (* keep *) sky130_fd_sc_hd__dlrtn_1 mode_latch (
+        .D(mode), .GATE_N(inputs_closed), .RESET_B(rst_n), .Q(recycling)
+    );
+
+    for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : address_latches
+        (* keep *) sky130_fd_sc_hd__dlrtn_1 latch (
+            .D(addr[bit_index]), .GATE_N(inputs_closed), .RESET_B(rst_n), .Q(address[bit_index])
+        );
+    end
+
+    for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : data_latches
+        (* keep *) sky130_fd_sc_hd__dlrtn_1 latch (
+            .D(din[bit_index]), .GATE_N(inputs_closed), .RESET_B(rst_n), .Q(data[bit_index])
+        );
+    end
+
+    // period decode
+    logic start;
+    logic first;
+    logic second;
+    logic third;
+    logic warm;
+    logic fast_first;
+    logic slow_first;
+
+    assign start = idle && request;
+    assign first = busy && step == 2'b00;
+    assign second = busy && step == 2'b01;
+    assign third = busy && step == 2'b10;
+    assign warm = busy && step == 2'b11;
+    assign fast_first = first && writing && !recycling;
+    assign slow_first = first && writing && recycling;
+
+    // Idle and the last period of every operation share one state, because both
+    // precharge in the low half and accept the next request. step counts the first
+    // three periods of a recycling write (00, 01, 10) and marks the warm-up with 11.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            clearing <= 1'b1;
+            busy <= 1'b0;
+            step <= 2'b00;
+        end else begin
+            clearing <= 1'b0;
+            busy <= clearing || start || slow_first || second;
+            step <= {clearing || second, clearing || slow_first};
+        end
+    end
+
+    // The hold pulse opens the columns in the first high half of every operation
+    // too, so precharge ends at E0 as fast as the read word line rises instead of
+    // a flop delay later.
+    logic clk_n;
+    logic hold_enable;
+    logic access_enable;
+    logic hold_pulse;
+    logic access_pulse;
+
+    assign hold_enable = start || warm || fast_first || third;
+    assign access_enable = start && !writing;
+
+    (* keep *) sky130_fd_sc_hd__dlclkp_1 hold_gate (
+        .CLK(clk), .GATE(hold_enable), .GCLK(hold_pulse)
+    );
+    (* keep *) sky130_fd_sc_hd__dlclkp_2 access_gate (
+        .CLK(clk), .GATE(access_enable), .GCLK(access_pulse)
+    );
+
+    // clock-low pulses
+    logic share_enable;
+    logic write_enable;
+    logic share_pulse;
+    logic write_pulse;
+    logic recycle_pulse;
+
+    assign share_enable = warm || slow_first;
+    assign write_enable = fast_first || second;
+
+    (* keep *) sky130_fd_sc_hd__clkinv_2 clock_inverter (.A(clk), .Y(clk_n));
+    (* keep *) sky130_fd_sc_hd__dlclkp_1 share_gate (
+        .CLK(clk_n), .GATE(share_enable), .GCLK(share_pulse)
+    );
+    (* keep *) sky130_fd_sc_hd__dlclkp_1 write_gate (
+        .CLK(clk_n), .GATE(write_enable), .GCLK(write_pulse)
+    );
+    (* keep *) sky130_fd_sc_hd__dlclkp_1 recycle_gate (
+        .CLK(clk_n), .GATE(third), .GCLK(recycle_pulse)
+    );
+
+    // Reset gating behind the clock gates turns a running pulse off at once. The
+    // hold pulse rises before busy falls at the last edge, so the column gate
+    // keeps the columns open into the gap half without a glitch.
+    logic column_open;
+    logic word_line;
+    logic write_drive;
+    logic share_drive;
+    logic recycle_drive;
+    logic read_drive;
+
+    (* keep *) sky130_fd_sc_hd__o21a_2 column_gate (
+        .A1(busy), .A2(hold_pulse), .B1(rst_n), .X(column_open)
+    );
+    (* keep *) sky130_fd_sc_hd__o21a_2 word_line_gate (
+        .A1(access_pulse), .A2(write_pulse), .B1(rst_n), .X(word_line)
+    );
+    (* keep *) sky130_fd_sc_hd__and2_1 write_reset_gate (
+        .A(write_pulse), .B(rst_n), .X(write_drive)
+    );
+    (* keep *) sky130_fd_sc_hd__and2_1 share_reset_gate (
+        .A(share_pulse), .B(rst_n), .X(share_drive)
+    );
+    (* keep *) sky130_fd_sc_hd__and2_1 recycle_reset_gate (
+        .A(recycle_pulse), .B(rst_n), .X(recycle_drive)
+    );
+    (* keep *) sky130_fd_sc_hd__and2_1 read_reset_gate (
+        .A(access_pulse), .B(rst_n), .X(read_drive)
+    );
+
+    // output drivers
+    (* keep *) sky130_fd_sc_hd__buf_8 pre_n_driver (.A(column_open), .X(pre_n));
+    (* keep *) sky130_fd_sc_hd__buf_2 col_en_driver (.A(column_open), .X(col_en));
+    (* keep *) sky130_fd_sc_hd__buf_4 wl_en_driver (.A(word_line), .X(wl_en));
+    (* keep *) sky130_fd_sc_hd__buf_2 wen_driver (.A(write_drive), .X(wen));
+    (* keep *) sky130_fd_sc_hd__buf_2 share_driver (.A(share_drive), .X(share));
+    (* keep *) sky130_fd_sc_hd__buf_2 recycle_driver (.A(recycle_drive), .X(recycle));
+    (* keep *) sky130_fd_sc_hd__buf_2 clear_driver (.A(clearing), .X(clear));
+    (* keep *) sky130_fd_sc_hd__buf_1 rd_driver (.A(read_drive), .X(rd));
+    (* keep *) sky130_fd_sc_hd__buf_1 ready_driver (.A(idle), .X(ready));
+
+    for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : address_drivers
+        (* keep *) sky130_fd_sc_hd__buf_1 driver (.A(address[bit_index]), .X(a[bit_index]));
+    end
+
+    for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : data_drivers
+        (* keep *) sky130_fd_sc_hd__buf_1 driver (.A(data[bit_index]), .X(d[bit_index]));
+    end
+
+endmodule

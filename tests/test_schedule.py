@@ -1,0 +1,56 @@
+import os
+
+import pytest
+
+import schedule
+
+STIMULUS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "stimulus")
+
+
+def test_committed_stimulus_matches_its_generator():
+    for name, text in schedule.stimulus_files().items():
+        with open(os.path.join(STIMULUS, name)) as handle:
+            assert handle.read() == text, f"{name} is stale, run make stimulus"
+
+
+def test_operations_follow_each_other_by_their_periods():
+    slots = schedule.timeline([schedule.Op("recycle", 1, 2), schedule.Op("fast", 3, 4), schedule.Op("read", 3)])
+    assert [slot.edge for slot in slots] == pytest.approx([30e-9, 50e-9, 60e-9])
+    assert slots[-1].end == pytest.approx(70e-9)
+
+
+def test_inputs_change_only_while_the_clock_is_high():
+    ops = schedule.pattern("recycle") + schedule.current()
+    for name, points in schedule.input_waves(ops).items():
+        for time, _ in points[1:]:
+            phase = (time - schedule.FIRST_EDGE) % schedule.PERIOD
+            assert 0 < phase < schedule.PERIOD / 2, (name, time)
+
+
+def test_request_inputs_hold_the_operation():
+    ops = [schedule.Op("fast", 0b101101, 0b0110), schedule.Op("read", 0b010010)]
+    waves = schedule.input_waves(ops)
+
+    def level(name, time):
+        value = 0
+        for when, point in waves[name]:
+            if when <= time:
+                value = point
+        return value
+
+    edge = schedule.FIRST_REQUEST
+    assert [level(f"addr{b}", edge) for b in range(6)] == [1, 0, 1, 1, 0, 1]
+    assert [level(f"din{b}", edge) for b in range(4)] == [0, 1, 1, 0]
+    assert level("we", edge) == 1 and level("we", edge + 2 * schedule.PERIOD) == 0
+    assert level("req", edge + 3 * schedule.PERIOD) == 0
+
+
+def test_read_before_write_is_refused():
+    with pytest.raises(ValueError):
+        schedule.expected_reads([schedule.Op("read", 5)])
+
+
+def test_clock_edges_sit_on_the_period():
+    points = schedule.clock_wave(20e-9)
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0 and w == 1]
+    assert rises[:3] == pytest.approx([4.95e-9, 9.95e-9, 14.95e-9])
