@@ -3,6 +3,9 @@ eupcram bit-line charge of one bit, recycling writes against fast writes
 .include $ROOT/spice/coldec.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/bitslice.spice
+.include $ROOT/spice/wlreplica.spice
+
+.options klu
 
 * supplies, one precharge source for each column and one for the data lines
 vvdd vdd 0 pwl(0 0 1n {vdd})
@@ -22,7 +25,8 @@ xrowdec a5 a4 a3 a2 a1 a0 wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48 wl49 wl50 wl51 wl52 wl53 wl54 wl55 wl56 wl57 wl58 wl59 wl60 wl61 wl62 wl63
 + vdd 0 rowdec
 xcoldec a1 a0 col_en sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd 0 coldec
-xtimer rd sae vdd 0 sensetimer
+xreplica rd go vdd 0 wlreplica
+xtimer go sae vdd 0 sensetimer
 
 xcolumn_0 bl_0 br_0
 + wl0 wl4 wl8 wl12 wl16 wl20 wl24 wl28 wl32 wl36 wl40 wl44 wl48 wl52 wl56 wl60

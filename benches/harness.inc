@@ -3,7 +3,11 @@
 .include $ROOT/spice/coldec.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/bitslice.spice
+.include $ROOT/spice/wlreplica.spice
 .include $ROOT/spice/eupcram.spice
+
+* KLU sets up a matrix of this size minutes faster than the default solver
+.options klu
 
 * supplies, ramped from zero
 vvdd vdd 0 pwl(0 0 1n {vdd})

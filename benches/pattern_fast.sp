@@ -2,7 +2,6 @@ eupcram pattern, fast writes at 100 MHz
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/pattern_probes.inc
 .include $ROOT/benches/stimulus/pattern_fast.inc
-.options klu
 .control
 set num_threads=1
 run

@@ -2,7 +2,6 @@ eupcram pattern, recycling writes at 50 MHz
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/pattern_probes.inc
 .include $ROOT/benches/stimulus/pattern_recycle.inc
-.options interp
 .control
 set num_threads=1
 run

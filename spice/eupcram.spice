@@ -10,7 +10,9 @@ xrowdec a5 a4 a3 a2 a1 a0 wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 wl32 wl33 wl34 wl35 wl36 wl37 wl38 wl39 wl40 wl41 wl42 wl43 wl44 wl45 wl46 wl47 wl48 wl49 wl50 wl51 wl52 wl53 wl54 wl55 wl56 wl57 wl58 wl59 wl60 wl61 wl62 wl63
 + vdd vss rowdec
 xcoldec a1 a0 col_en sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 vdd vss coldec
-xtimer rd sae vdd vss sensetimer
+* sense timing starts from a replica word line, so sae tracks the decoder
+xreplica rd go vdd vss wlreplica
+xtimer go sae vdd vss sensetimer
 
 * bit 0
 xcolumn_0_0 bl_0_0 br_0_0

@@ -136,7 +136,7 @@ def stimulus(ops, stop, clock_edges=None):
     for name in ["clk", "rst_n"] + INPUTS:
         out.append(f"vsrc_{name} src_{name} 0 pwl(")
         out.append(pwl(waves[name]) + ")")
-    out.append(f".tran 0.1n {stop * 1e9:.1f}n uic")
+    out.append(f".tran 0.1n {stop * 1e9:.1f}n")
     return "\n".join(out) + "\n"
 
 
