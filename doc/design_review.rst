@@ -69,7 +69,9 @@ First review
      - 256 minimum cells leak 6 to 7.5 uA at ff, 125 C against the 5 uA stretch
        row.
      - medium
-     - Longer cell NMOS where read SNM and write trip still hold.
+     - Runs of the kit's models showed that the off pull-up pfet and the
+       periphery pfets leak, not the cell NMOS. The cell pull-up is drawn at
+       0.25 um length and every logic pfet is the kit's high-threshold pfet.
      - standby bench: ``ua`` at ff
    * - 8
      - Ten pattern runs with mismatch and faults overrun the CI time.

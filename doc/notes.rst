@@ -37,3 +37,37 @@ Share too slow with minimum switches
 Minimum NMOS pump switches gave a share time constant of 1.37 ns at ss
 against the 0.3 ns budget. S1, S2, S4 and S5 are 0.84 um and S3 1.26 um,
 which gives 0.26 ns at ss.
+
+Sense amplifier fired before the word line
+------------------------------------------
+
+With the sense timer started straight from the access pulse ``rd``, sae rose
+about 0.2 ns after ``rd`` at tt, while the decoded word line still lagged
+``rd`` by about 0.4 ns. The amplifier resolved on its offset, and the fast
+pattern read every word as 0 (16 errors at tt). The sense timer now starts
+from a replica word line (``spice/wlreplica.spice``): the same gated
+predecode with its 16 final-gate loads, one final gate, one word-line driver
+and a word line loaded with four access gates. The fast pattern then read
+without error, and at ss, 1.62 V, 125 C the split at sae is above 1 V.
+
+Periphery leakage at the fast corner
+------------------------------------
+
+The first standby run drew 43.7 uA at ff, 1.98 V, 125 C, although the 256
+cells leak about 0.2 uA. A run of each leaf in its idle state showed that a
+word-line driver alone leaked 461 nA through its off 2.52 um output pfet, and
+64 of them made up 30 uA. Every pfet of the logic leaves (inv, nand2, nor3,
+wldriver, senseamp, sensetimer, the pump's select logic and the write driver)
+is now the kit's high-threshold pfet, as in the kit's standard cells. The
+driver then leaks 0.39 nA and the macro 0.38 uA at that corner. The decoder
+delay at ss, 1.62 V, 125 C rose from 472 ps to 535 ps. The precharge and the
+column mux keep the standard pfet, because they carry no leakage path in
+standby and need the drive.
+
+Slow set-up of the macro netlist
+--------------------------------
+
+A macro run spent over four minutes before its first time point with
+ngspice's default sparse solver, which set up the matrix of about 4,000 kit
+devices slowly. The macro benches select KLU (``.options klu``), which brought
+the fast pattern run from 15 minutes to under 4 at tt.

@@ -10,7 +10,7 @@ FAST_COLUMN = 40e-15
 FAST_LINES = 10e-15
 
 
-def synthetic_charge(ratios, gap_cut=0.0):
+def synthetic_charge(ratios, gap_cut=0.0, setting=1.0):
     """Each write draws its precharge charge in its last half period: fast writes
     the reference, recycling write k that times ratios[k] (0.65 by default)."""
     ops = schedule.charge()
@@ -35,7 +35,7 @@ def synthetic_charge(ratios, gap_cut=0.0):
         table["pre_n"][busy] = VDD
         if not slot.op.is_write:
             continue
-        scale = 1.0
+        scale = 1.0 if index else setting
         if slot.op.kind == "recycle":
             scale = ratios.get(index, 0.65)
             index += 1
@@ -74,6 +74,10 @@ def test_steady_ratio_and_levels():
 @pytest.mark.parametrize("ratios", [{1: 0.72, 6: 0.68}, {1: 0.68, 6: 0.72}])
 def test_worst_write_in_either_order(ratios):
     assert measure(synthetic_charge(ratios))["ratio"] == pytest.approx(0.72, rel=0.01)
+
+
+def test_setting_writes_are_not_the_reference():
+    assert measure(synthetic_charge({}, setting=2.0))["fast_fc"] == pytest.approx(50, rel=0.01)
 
 
 def test_cold_write_is_kept_apart():

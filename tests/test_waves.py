@@ -61,6 +61,12 @@ def test_load_reads_names_and_aliases(tmp_path):
     assert list(table["i(vsup)"]) == [2, 4]
 
 
+def test_branch_currents_read_as_source_currents(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time time vvdd#branch\n 0 0 -1e-6\n 1 1 -2e-6\n")
+    assert list(waves.load(str(path))["i(vvdd)"]) == [-1e-6, -2e-6]
+
+
 @pytest.mark.parametrize("name", ["garbled.dat", "short_row.dat", "no_such_file.dat"])
 def test_bad_files_fail(name):
     with pytest.raises(waves.MeasureError):

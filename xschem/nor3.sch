@@ -6,15 +6,15 @@ S {}
 E {}
 T {three series pfets at 1.26 keep the word-line rise near one inverter delay} 60 -380 0 0 0.2 0.2 {}
 T {minimum nfets, the output only drives the word-line driver} 60 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1 W=1.26 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -300 0 0 {name=M1 W=1.26 L=0.15 nf=1 mult=1
 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 W=1.26 L=0.15 nf=1 mult=1
+nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -200 0 0 {name=M2 W=1.26 L=0.15 nf=1 mult=1
 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M3 W=1.26 L=0.15 nf=1 mult=1
+nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=M3 W=1.26 L=0.15 nf=1 mult=1
 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -46,45 +46,45 @@ nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 300 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 300 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1
 ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1
+nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 600 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 600 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M12 W=0.84 L=0.15 nf=1 mult=1
+nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 600 0 0 {name=M12 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1
+nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 900 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M14 W=0.64 L=0.15 nf=1 mult=1
 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M15 W=0.64 L=0.15 nf=1 mult=1
 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 900 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1
+nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M18 W=0.84 L=0.15 nf=1 mult=1
+nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1200 0 0 {name=M18 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M19 W=0.64 L=0.15 nf=1 mult=1
 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -94,18 +94,18 @@ nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1500 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=M24 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1500 0 0 {name=M24 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M25 W=1.68 L=0.15 nf=1 mult=1
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1800 0 0 {name=M25 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -70,7 +70,10 @@ def gaps(table, slot, vdd):
 def measure_charge(table, ops, vdd):
     slots = schedule.timeline(ops)
     recycling = [slot for slot in slots if slot.op.kind == "recycle"]
-    fast = [slot for slot in slots if slot.op.kind == "fast"]
+    if not recycling:
+        raise waves.MeasureError("traffic has no recycling writes")
+    # fast writes ahead of the first recycling write only set the cells
+    fast = [slot for slot in slots if slot.op.kind == "fast" and slot.edge > recycling[0].edge]
     if len(recycling) < 2 or not fast:
         raise waves.MeasureError("traffic has no recycling writes or no fast writes")
     cold_slot = recycling[-1]

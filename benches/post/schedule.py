@@ -178,18 +178,21 @@ CHARGE_IDLE_PERIODS = 200
 
 
 def charge():
-    """Eight recycling writes of alternating data over the bit's four columns,
-    eight reads, two more recycling writes, four fast writes as the reference,
-    then one recycling write after a long idle."""
+    """Four fast writes that leave every cell opposite to its first recycling
+    write, eight recycling writes of alternating data over the bit's four
+    columns, eight reads, two more recycling writes, four fast writes as the
+    reference, then one recycling write after a long idle. Every write flips
+    its cell, as the reference writes do."""
     def word(bit):
         return 0xF if bit else 0x0
+    start = [Op("fast", a, word(d)) for a, d in zip([0, 1, 2, 3], [1, 0, 1, 0])]
     burst = [Op("recycle", a, word(d)) for a, d in zip([0, 1, 2, 3, 1, 0, 3, 2], [0, 1, 0, 1, 0, 1, 0, 1])]
     reads = [Op("read", a) for a in [0, 1, 2, 3, 0, 1, 2, 3]]
     after = [Op("recycle", 0, word(0)), Op("recycle", 1, word(1))]
     reference = [Op("fast", 2, word(0)), Op("fast", 3, word(1)), Op("fast", 2, word(1)), Op("fast", 3, word(0))]
     idle = [Op("idle", periods=CHARGE_IDLE_PERIODS)]
     cold = [Op("recycle", 0, word(1))]
-    return burst + reads + after + reference + idle + cold
+    return start + burst + reads + after + reference + idle + cold
 
 
 BENCHES = {

@@ -41,6 +41,9 @@ def load(path):
         # v(node) is also reached as node
         if name.startswith("v(") and name.endswith(")"):
             table[name[2:-1]] = data[:, index]
+        # a source's current, source#branch, is also reached as i(source)
+        if name.endswith("#branch"):
+            table[f"i({name[:-7]})"] = data[:, index]
     return table
 
 
