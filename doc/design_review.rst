@@ -102,8 +102,11 @@ Second review
        write misses the charge limit. The fixed traffic pauses only for eight
        reads, so ``ratio`` does not see it.
      - high
-     - Open. A periodic re-share while idle is the candidate fix, and its charge
-       must be printed.
+     - Open. After 1 us of idle the first write costs 0.728 at tt and 0.755 at
+       ff, against steady ratios of 0.727 and 0.758, so the all-NMOS pump does
+       not drain measurably in that time. Longer idles are not simulated. A
+       periodic re-share while idle is the candidate fix, and its charge must
+       be printed.
      - charge bench prints ``cold_ratio`` after 1 us of idle at every corner;
        pending key ``idle_pump_refresh``
    * - 11

@@ -71,3 +71,56 @@ A macro run spent over four minutes before its first time point with
 ngspice's default sparse solver, which set up the matrix of about 4,000 kit
 devices slowly. The macro benches select KLU (``.options klu``), which brought
 the fast pattern run from 15 minutes to under 4 at tt.
+
+Charge ratio above the typical limit
+------------------------------------
+
+The charge bench (``signoff sim signoff/eupcram.toml charge``, schematic)
+gives a worst recycling write of 0.740 of a fast write at tt, against 0.7.
+The pump itself behaves as its equations say: the steady share level is 0.314
+and the return level 0.343 of vdd, close to 0.311 and 0.345 for a = 4.97. Three
+other terms raise the ratio:
+
+* The unselected line of the bit (the side that stays high) droops by about
+  0.28 V in every write, fast and recycling alike. While the word line rises,
+  that line discharges through the access device and the still-on pull-down of
+  the cell until the cell flips. Its refill costs about 15 % of a full swing
+  in both writes, so it pulls the ratio toward 1.
+* The low line drops by 31 mV when the pump switch opens after the recycle
+  half, from its gate charge.
+* The first write after the warm-up shares into a pump slightly below its
+  steady level, because the hold capacitor and the plate parasitics take part
+  in the warm-up share.
+
+Attempts, each at tt on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst ratio
+     - Steady ratio
+     - Note
+   * - a = 4.97 (C1, C2 6.2 um square), standard logic pfets
+     - 0.721
+     - 0.714
+     - first write 0.642, with cells whose power-up state made some writes
+       flip nothing
+   * - a = 8.1 (8 um square)
+     - 0.804
+     - 0.727
+     - the single warm-up share leaves the larger pump far below its steady
+       level, so the first write is the worst
+   * - a = 4.97, high-threshold logic pfets
+     - 0.757
+     - 0.724
+     - first write the worst
+   * - a = 4.97, traffic opened by four fast writes that make every later write
+       flip its cell
+     - 0.740
+     - 0.727
+     - every write flips, as the reference writes do
+
+The row stays on the pending list with 0.740. The droop of the unselected line
+is the largest term, and the next attempt is to shorten the time in which a
+flipping cell discharges it.

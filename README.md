@@ -41,7 +41,41 @@ Reads run at 100 MHz in either mode.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells from xschem, the sequencer
+as the kit's transistor netlists of its synthesised cells), simulated with
+`signoff sim signoff/eupcram.toml BENCH` at the corners named. No block is
+drawn yet, so no figure is from an extracted layout, and the two rows that the
+specification holds to extracted results are still open.
+
+| Row | Limit | Result | Corner | Bench |
+| --- | --- | --- | --- | --- |
+| pattern, fast writes at 100 MHz | 0 errors | 0 errors at every corner, highest unselected word line 5.0 mV | tt, ss, ff, sf, fs | pattern_fast |
+| pattern, recycling writes at 50 MHz | 0 errors | 0 errors at every corner, highest unselected word line 5.0 mV | tt, ss, ff, sf, fs | pattern_recycle |
+| reads through the bit slice under mismatch | 0 errors | 0 errors in 30 samples | tt | sense |
+| bit-line charge, recycling over fast write, typical | 0.7, extracted | **0.740, not met** (steady 0.727) | tt | charge |
+| bit-line charge, recycling over fast write, every corner | 0.8 | 0.772 | worst at ff | charge |
+| total write charge, pump drive included (stretch) | 0.85 | **1.32, not met** | tt | charge |
+| read access, clock pin to dout | 3 ns, extracted | 2.51 ns | ss, 1.62 V, 125 C | read |
+| read SNM | 120 mV | 314.8 mV | worst at sf | snm |
+| read SNM, mean minus 3 sigma | 40 mV | 250.0 mV | worst at sf, 30 samples | snm |
+| write trip point | 250 mV | 537.6 mV | ss, 1.62 V, -40 C | write_trip |
+| average supply current, writes and reads at 50 MHz | 200 uA | 149.9 uA (77.7 uA of it on vddl) | tt | current |
+| standby current (stretch) | 5 uA | 0.38 uA | ff, 1.98 V, 125 C | standby |
+| model against transistors | 10 % | not built | | |
+| sequencer bench, reset test, OpenROAD flow | | not built | | |
+
+Further figures of the charge bench at tt: share level 0.314 and return level
+0.343 of vdd, pump nodes within -0.074 V and 0.90 V, smallest gap between
+conflicting phases 2.03 ns (1.62 ns at ss), and 0.728 for the first write
+after 1 us of idle. The read at ss, 125 C reaches the word line 1.09 ns and sae
+1.80 ns after the clock edge.
+
+![bit-line charge per recycling write](doc/charge_per_write.png)
+
+The plot is made from a charge bench run folder by `tools/plot_charge.py`
+(it needs matplotlib).
+
+Everything not met or not built is listed in `signoff/pending`.
 
 ## Ports
 
