@@ -1,13 +1,11 @@
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pump_levels
 import pytest
+from conftest import run_post, write_dat
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "post", "pump_levels.py")
 
 VDD = 1.8
 STEP = 10e-12
@@ -80,22 +78,11 @@ def case(recycled=((1, 0.30, 0.32), (0, 0.31, 0.33)), fast=((1, 90.0), (0, 80.0)
 
 
 def write(folder, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(os.path.join(folder, "pump_levels.dat"), "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    write_dat(os.path.join(folder, "pump_levels.dat"), columns)
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, capture_output=True, text=True,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_post("pump_levels.py", folder)
 
 
 def test_levels_and_ratio(tmp_path):

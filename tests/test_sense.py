@@ -1,12 +1,10 @@
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
+from conftest import run_post, write_dat
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCRIPT = os.path.join(ROOT, "benches", "post", "sense.py")
 VDD = 1.8
 STEP = 10e-12
 END = 50e-9
@@ -53,22 +51,11 @@ def case(splits=(0.3, 0.4), fire=(0.35, 0.25), q_points=None, sae_reads=(0, 1), 
 
 
 def write(folder, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(os.path.join(folder, "sense.dat"), "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    write_dat(os.path.join(folder, "sense.dat"), columns)
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT], cwd=ROOT, capture_output=True, text=True,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures
+    return run_post("sense.py", folder)
 
 
 def test_correct_reads(tmp_path):
