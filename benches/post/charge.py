@@ -70,12 +70,12 @@ def gaps(table, slot, vdd):
 def measure_charge(table, ops, vdd):
     slots = schedule.timeline(ops)
     recycling = [slot for slot in slots if slot.op.kind == "recycle"]
-    if not recycling:
-        raise waves.MeasureError("traffic has no recycling writes")
+    if len(recycling) < 2:
+        raise waves.MeasureError("traffic has fewer than two recycling writes")
     # fast writes ahead of the first recycling write only set the cells
     fast = [slot for slot in slots if slot.op.kind == "fast" and slot.edge > recycling[0].edge]
-    if len(recycling) < 2 or not fast:
-        raise waves.MeasureError("traffic has no recycling writes or no fast writes")
+    if not fast:
+        raise waves.MeasureError("traffic has no reference fast writes")
     cold_slot = recycling[-1]
     warm = recycling[:-1]
 
