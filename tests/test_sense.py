@@ -2,9 +2,8 @@ import os
 
 import numpy as np
 import pytest
-from conftest import run_post, write_dat
+from conftest import ROOT, run_post, write_dat
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 STEP = 10e-12
 END = 50e-9

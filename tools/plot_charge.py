@@ -19,10 +19,7 @@ import waves  # noqa: E402
 
 def main(folder, out):
     table = waves.load(os.path.join(folder, "charge.dat"))
-    ops = schedule.charge()
-    slots = schedule.timeline(ops)
-    recycling = [s for s in slots if s.op.kind == "recycle"]
-    fast = [s for s in slots if s.op.kind == "fast" and s.edge > recycling[0].edge]
+    recycling, fast = charge.traffic(schedule.charge())
 
     def lines(slot):
         columns, data_lines, _ = charge.write_charges(table, slot)

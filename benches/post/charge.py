@@ -67,7 +67,8 @@ def gaps(table, slot, vdd):
     return min(share_on - precharge_end, word_on - share_off, recycle_on - word_off, precharge_on - recycle_off)
 
 
-def measure_charge(table, ops, vdd):
+def traffic(ops):
+    """Recycling writes in order, and the fast writes that are the reference."""
     slots = schedule.timeline(ops)
     recycling = [slot for slot in slots if slot.op.kind == "recycle"]
     if len(recycling) < 2:
@@ -76,26 +77,31 @@ def measure_charge(table, ops, vdd):
     fast = [slot for slot in slots if slot.op.kind == "fast" and slot.edge > recycling[0].edge]
     if not fast:
         raise waves.MeasureError("traffic has no reference fast writes")
+    return recycling, fast
+
+
+def measure_charge(table, ops, vdd):
+    recycling, fast = traffic(ops)
     cold_slot = recycling[-1]
     warm = recycling[:-1]
+    charges = {id(slot): write_charges(table, slot) for slot in recycling + fast}
 
-    def bit_charge(slot):
-        columns, lines, drive = write_charges(table, slot)
-        return sum(columns) + lines, drive
+    def lines(slot):
+        columns, data_lines, _ = charges[id(slot)]
+        return sum(columns) + data_lines
 
-    reference = [bit_charge(slot) for slot in fast]
-    fast_lines = float(np.mean([lines for lines, _ in reference]))
-    fast_total = float(np.mean([lines + drive for lines, drive in reference]))
+    def drive(slot):
+        return charges[id(slot)][2]
+
+    fast_lines = float(np.mean([lines(slot) for slot in fast]))
+    fast_total = float(np.mean([lines(slot) + drive(slot) for slot in fast]))
     if fast_lines <= 0 or fast_total <= 0:
         raise waves.MeasureError("fast writes draw no precharge charge")
-    warm_charges = [bit_charge(slot) for slot in warm]
-    ratios = [lines / fast_lines for lines, _ in warm_charges]
-    totals = [(lines + drive) / fast_total for lines, drive in warm_charges]
+    ratios = [lines(slot) / fast_lines for slot in warm]
+    totals = [(lines(slot) + drive(slot)) / fast_total for slot in warm]
     steady = warm[4:8] if len(warm) >= 8 else warm[-4:]
-    unselected = []
-    for slot in warm:
-        columns, _, _ = write_charges(table, slot)
-        unselected.append(sum(q for c, q in enumerate(columns) if c != slot.op.addr % COLUMNS))
+    unselected = [sum(q for c, q in enumerate(charges[id(slot)][0]) if c != slot.op.addr % COLUMNS)
+                  for slot in warm]
     share, returned = levels(table, steady[-1], vdd)
     t = waves.column(table, "time")
     after_reset = t > schedule.FIRST_REQUEST - schedule.PERIOD
@@ -103,9 +109,9 @@ def measure_charge(table, ops, vdd):
     return {
         "ratio": max(ratios),
         "total_ratio": max(totals),
-        "steady_ratio": float(np.mean([lines / fast_lines for lines, _ in map(bit_charge, steady)])),
+        "steady_ratio": float(np.mean([lines(slot) / fast_lines for slot in steady])),
         "first_ratio": ratios[0],
-        "cold_ratio": bit_charge(cold_slot)[0] / fast_lines,
+        "cold_ratio": lines(cold_slot) / fast_lines,
         "fast_fc": fast_lines * 1e15,
         "share_level": share,
         "return_level": returned,
