@@ -33,7 +33,9 @@ First review
        push the macro past the 200 uA row.
      - high
      - Request inputs are latches gated by ``ready``. The sequencer keeps a few
-       state flip-flops and no idle counter, on its own supply pin ``vddl``.
+       state flip-flops on its own supply pin ``vddl``. The one counter, for
+       the pump refresh of finding 10, is a ripple divider, so only its first
+       stage and a two-flop synchroniser run at the clock rate.
      - current bench: ``avg_ua`` and ``vddl_ua``
    * - 3
      - A registered address and a flip-flop word-line enable put read access at
@@ -102,13 +104,20 @@ Second review
        write misses the charge limit. The fixed traffic pauses only for eight
        reads, so ``ratio`` does not see it.
      - high
-     - Open. After 1 us of idle the first write costs 0.728 at tt and 0.755 at
-       ff, against steady ratios of 0.727 and 0.758, so the all-NMOS pump does
-       not drain measurably in that time. Longer idles are not simulated. A
-       periodic re-share while idle is the candidate fix, and its charge must
-       be printed.
-     - charge bench prints ``cold_ratio`` after 1 us of idle at every corner;
-       pending key ``idle_pump_refresh``
+     - Fixed. With the pump bench's write delayed, the pump keeps 0.437 of its
+       level after 200 us and 0.048 after 1 ms at ff, 1.98 V, 125 C, and the
+       write after 1 ms draws 1.105 times the write before it (about 0.84 for
+       the macro, an estimate). Nothing shows after 5 us, so the case's few
+       microseconds are too short, but the miss is real. The sequencer now
+       clears the pump and shares it with a precharged column once in 512
+       clock periods; ``ready`` falls while a refresh is due, so requests
+       cannot hold it off. The refresh counts clock periods, so
+       after a clock stop a reset does the same; it keeps the stored words.
+     - ``pump_idle`` bench (row ``idle_write`` at every corner),
+       ``ctrl_refresh`` bench (rows ``refresh_schedule`` and
+       ``refresh_interval``); the charge bench's ``ratio`` now includes the
+       write after 1 us of idle, and it prints the refresh charge
+       ``refresh_fc`` and its average current ``refresh_na``
    * - 11
      - The extracted rows (charge ratio at typical, read access) pass on the
        schematic while drawn parasitics could push them over.

@@ -124,3 +124,37 @@ Attempts, each at tt on the schematic:
 The row stays on the pending list with 0.740. The droop of the unselected line
 is the largest term, and the next attempt is to shorten the time in which a
 flipping cell discharges it.
+
+Pump drained by leakage during a long idle
+------------------------------------------
+
+The plan clears the pump only at reset and warms it with one share, so a long
+idle leaves it to leakage. The pump bench with its sixth recycling write
+delayed (``signoff sim signoff/eupcram.toml pump_idle --corner ff --at
+idle=200u,1m``, schematic) shows that at ff, 1.98 V, 125 C C1 keeps 0.437 of
+its level after 200 us and 0.048 after 1 ms, and the write after the idle
+draws 1.048 and 1.105 times the charge of the write of the same data before
+it. The macro's steady ratio of 0.758 at ff times 1.105 gives about 0.84 for
+a write after 1 ms of idle, over the 0.8 limit; that is an estimate, as no
+macro run idles that long. After 1 us the loss does not
+show (the charge bench's ``cold_ratio``), which is why the traffic of the
+charge bench did not find it.
+
+The fix is a refresh in the sequencer: a ripple divider counts 512 clock
+periods (2.6 us at 200 MHz), and the sequencer then clears the pump and shares
+it once more with a precharged column, as after reset. A first version waited
+for an idle period with no request, so back-to-back reads could hold the
+refresh off for ever; now ``ready`` falls as soon as the refresh is due, the
+refresh starts in the next idle period, and ``ready`` is low for three
+periods in all. The interval is longer than every macro bench, so none of
+them meets a refresh; the ``ctrl_refresh`` bench runs the sequencer alone
+over one interval. After one whole interval and the longest wait, 2.6 us, a
+write costs at most 0.9998 of the one before it at every corner
+(``pump_idle``, schematic); after 20 us 1.003 and after 50 us 1.010 at ff
+(``--at idle=20u,50u``), which sets the 20 us clock stop after which the
+datasheet asks for a reset.
+
+The divider and its synchroniser cost logic supply current: the
+``ctrl_smoke`` bench at tt draws 106.6 uA on vddl over its recycling write and
+the read after it, against 92.7 uA without them.
+

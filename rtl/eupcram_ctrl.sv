@@ -57,6 +57,48 @@ module eupcram_ctrl (
         );
     end
 
+    // pump refresh
+    // Leakage drains the pump during a long idle (about 40 % of its charge in 200 us
+    // at ff, 1.98 V, 125 C), so once in 512 clock periods (2.6 us at 200 MHz) the
+    // sequencer clears it and shares it once more with a precharged column, as after
+    // reset. The divider ripples, so only its first stage runs at the clock rate. Its
+    // last stage falls once in 512 periods and sets refresh_due, which two flip-flops
+    // bring into the clock domain. From then on ready is low, so a request waits, and
+    // the next idle period starts the refresh. Its clearing period resets refresh_due.
+    logic [8:0] divider;
+    logic       refresh_due;
+    logic       due_reset_n;
+    logic [1:0] refresh_sync;
+    logic       refresh;
+    logic       accepting;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) divider[0] <= 1'b0;
+        else divider[0] <= !divider[0];
+    end
+
+    for (genvar stage = 1; stage < 9; stage++) begin : divider_stages
+        always_ff @(negedge divider[stage - 1] or negedge rst_n) begin
+            if (!rst_n) divider[stage] <= 1'b0;
+            else divider[stage] <= !divider[stage];
+        end
+    end
+
+    assign due_reset_n = rst_n && !clearing;
+
+    always_ff @(negedge divider[8] or negedge due_reset_n) begin
+        if (!due_reset_n) refresh_due <= 1'b0;
+        else refresh_due <= 1'b1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) refresh_sync <= 2'b00;
+        else refresh_sync <= {refresh_sync[0], refresh_due};
+    end
+
+    assign refresh = idle && refresh_sync[1];
+    assign accepting = idle && !refresh_sync[1];
+
     // period decode
     logic start;
     logic first;
@@ -66,7 +108,7 @@ module eupcram_ctrl (
     logic fast_first;
     logic slow_first;
 
-    assign start = idle && request;
+    assign start = accepting && request;
     assign first = busy && step == 2'b00;
     assign second = busy && step == 2'b01;
     assign third = busy && step == 2'b10;
@@ -77,13 +119,14 @@ module eupcram_ctrl (
     // Idle and the last period of every operation share one state, because both
     // precharge in the low half and accept the next request. step counts the first
     // three periods of a recycling write (00, 01, 10) and marks the warm-up with 11.
+    // clearing is set by reset and by a refresh, and either leads into the warm-up.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             clearing <= 1'b1;
             busy <= 1'b0;
             step <= 2'b00;
         end else begin
-            clearing <= 1'b0;
+            clearing <= refresh;
             busy <= clearing || start || slow_first || second;
             step <= {clearing || second, clearing || slow_first};
         end
@@ -167,7 +210,7 @@ module eupcram_ctrl (
     (* keep *) sky130_fd_sc_hd__buf_2 recycle_driver (.A(recycle_drive), .X(recycle));
     (* keep *) sky130_fd_sc_hd__buf_2 clear_driver (.A(clearing), .X(clear));
     (* keep *) sky130_fd_sc_hd__buf_1 rd_driver (.A(read_drive), .X(rd));
-    (* keep *) sky130_fd_sc_hd__buf_1 ready_driver (.A(idle), .X(ready));
+    (* keep *) sky130_fd_sc_hd__buf_1 ready_driver (.A(accepting), .X(ready));
 
     for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : address_drivers
         (* keep *) sky130_fd_sc_hd__buf_1 driver (.A(address[bit_index]), .X(a[bit_index]));

@@ -27,6 +27,11 @@ def synthetic_charge(ratios, gap_cut=0.0, setting=1.0):
         table[name] = np.full_like(t, 0.55)
     table[charge.PUMP_NODES[1]][len(t) // 3] = -0.05
     half = schedule.PERIOD / 2
+    # the warm-up after reset: 30 fC into column 0 and 10 fC into the data lines
+    warm = (t >= 15e-9) & (t < 20e-9)
+    width = np.count_nonzero(warm) * 20e-12
+    table["i(vvpre_c0)"][warm] = -30e-15 / width
+    table["i(vvpre_dl)"][warm] = -10e-15 / width
     index = 0
     for slot in slots:
         if slot.op.kind == "idle":
@@ -80,10 +85,32 @@ def test_setting_writes_are_not_the_reference():
     assert measure(synthetic_charge({}, setting=2.0))["fast_fc"] == pytest.approx(50, rel=0.01)
 
 
-def test_cold_write_is_kept_apart():
+def test_write_after_the_idle_counts():
     figures = measure(synthetic_charge({10: 0.82}))
     assert figures["cold_ratio"] == pytest.approx(0.82, rel=0.01)
-    assert figures["ratio"] == pytest.approx(0.65, rel=0.01)
+    assert figures["ratio"] == pytest.approx(0.82, rel=0.01)
+    assert figures["steady_ratio"] == pytest.approx(0.65, rel=0.01)
+
+
+@pytest.mark.parametrize("ratios", [{3: 0.74, 10: 0.70}, {3: 0.70, 10: 0.74}])
+def test_worst_of_burst_and_idle_write_in_either_order(ratios):
+    assert measure(synthetic_charge(ratios))["ratio"] == pytest.approx(0.74, rel=0.01)
+
+
+def test_warm_up_charge_and_its_average_current():
+    figures = measure(synthetic_charge({}))
+    assert figures["refresh_fc"] == pytest.approx(40.0, rel=0.01)
+    # four bits, once in 512 periods of 5 ns
+    assert figures["refresh_na"] == pytest.approx(4 * 40e-15 / (512 * 5e-9) * 1e9, rel=0.01)
+
+
+def test_no_warm_up_charge_fails():
+    table = synthetic_charge({})
+    t = table["time"]
+    for name in ("i(vvpre_c0)", "i(vvpre_dl)"):
+        table[name][t < schedule.FIRST_REQUEST] = 0.0
+    with pytest.raises(waves.MeasureError):
+        measure(table)
 
 
 def test_a_late_phase_shrinks_the_gap():

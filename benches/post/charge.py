@@ -12,6 +12,9 @@ import schedule  # noqa: E402
 import waves  # noqa: E402
 
 COLUMNS = 4
+BITS = 4
+# the sequencer refreshes the pump once in this many clock periods (rtl/eupcram_ctrl.sv)
+REFRESH_PERIODS = 512
 PUMP_NODES = ("xslice.xpump.out", "xslice.xpump.cap1", "xslice.xpump.cap2")
 SETTLE = 0.1e-9
 
@@ -67,6 +70,16 @@ def gaps(table, slot, vdd):
     return min(share_on - precharge_end, word_on - share_off, recycle_on - word_off, precharge_on - recycle_off)
 
 
+def warm_up_charge(table):
+    """Precharge charge of the bit from the warm-up edge after reset release to the
+    first request: the share of the cleared pump with a precharged column and the
+    precharge after it, which a refresh repeats."""
+    periods = -(-(schedule.RESET_RELEASE - schedule.FIRST_EDGE) // schedule.PERIOD)
+    start = schedule.FIRST_EDGE + periods * schedule.PERIOD
+    names = [f"vvpre_c{c}" for c in range(COLUMNS)] + ["vvpre_dl"]
+    return sum(supply_charge(table, name, start, schedule.FIRST_REQUEST) for name in names)
+
+
 def traffic(ops):
     """Recycling writes in order, and the fast writes that are the reference."""
     slots = schedule.timeline(ops)
@@ -82,6 +95,7 @@ def traffic(ops):
 
 def measure_charge(table, ops, vdd):
     recycling, fast = traffic(ops)
+    # the last write follows a long idle; it counts in ratio as every other does
     cold_slot = recycling[-1]
     warm = recycling[:-1]
     charges = {id(slot): write_charges(table, slot) for slot in recycling + fast}
@@ -97,8 +111,11 @@ def measure_charge(table, ops, vdd):
     fast_total = float(np.mean([lines(slot) + drive(slot) for slot in fast]))
     if fast_lines <= 0 or fast_total <= 0:
         raise waves.MeasureError("fast writes draw no precharge charge")
-    ratios = [lines(slot) / fast_lines for slot in warm]
-    totals = [(lines(slot) + drive(slot)) / fast_total for slot in warm]
+    ratios = [lines(slot) / fast_lines for slot in recycling]
+    totals = [(lines(slot) + drive(slot)) / fast_total for slot in recycling]
+    refresh = warm_up_charge(table)
+    if refresh <= 0:
+        raise waves.MeasureError("the warm-up after reset draws no precharge charge")
     steady = warm[4:8] if len(warm) >= 8 else warm[-4:]
     unselected = [sum(q for c, q in enumerate(charges[id(slot)][0]) if c != slot.op.addr % COLUMNS)
                   for slot in warm]
@@ -119,6 +136,8 @@ def measure_charge(table, ops, vdd):
         "pump_max_v": float(max(np.max(node) for node in nodes)),
         "gap_ns": min(gaps(table, slot, vdd) for slot in recycling) * 1e9,
         "unselected_fc": max(unselected) * 1e15,
+        "refresh_fc": refresh * 1e15,
+        "refresh_na": BITS * refresh / (REFRESH_PERIODS * schedule.PERIOD) * 1e9,
     }
 
 

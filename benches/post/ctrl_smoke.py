@@ -28,6 +28,8 @@ HALVES = {
     "read": ([("access", "gap"), ("pre", "pre")], [0, 1]),
     "warm": ([("gap", "share"), ("gap", "pre")], [0, 1]),
     "idle": ([("pre", "pre")], [1]),
+    # an idle period with a refresh due, in which ready is low
+    "due": ([("pre", "pre")], [0]),
 }
 
 # The stimulus of benches/ctrl_smoke.sp, one entry an operation from the first clock
@@ -81,6 +83,10 @@ def schedule(operations):
         first = len(halves)
         if kind == "reset":
             halves += [[Segment("pre", 0, 1, 0, 0)]] * (2 * operation[1])
+        elif kind == "refresh":
+            # the period that clears the pump ahead of a refresh's warm-up; the
+            # latches are closed, so the address and data are not checked
+            halves += [[Segment("pre", 0, 1)]] * 2
         elif kind == "cut":
             # a recycling write that reset ends in its write half
             address, data = operation[1:]
