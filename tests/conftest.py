@@ -29,3 +29,23 @@ def run_post(script, folder):
         name, value = line.split(" = ")
         figures[name] = float(value)
     return result.returncode, figures
+
+
+def logic_steps(t, changes, initial, vdd, edge):
+    """A logic level on the times t with edges of the given width centred on each
+    (time, level) change."""
+    times, values = [t[0]], [initial * vdd]
+    for when, value in sorted(changes):
+        times += [when - edge / 2, when + edge / 2]
+        values += [values[-1], value * vdd]
+    times.append(t[-1])
+    values.append(values[-1])
+    return np.interp(t, times, values)
+
+
+def post_exit_on_case(script, case, name, folder):
+    """Exit code of a measurement script run on a test case copied in as its wrdata file."""
+    with open(os.path.join(CASES, case)) as source:
+        (folder / name).write_text(source.read())
+    return run_post(script, folder)[0]
+

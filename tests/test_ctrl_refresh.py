@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import CASES, run_post, write_dat
+from conftest import logic_steps, post_exit_on_case, run_post, write_dat
 
 import ctrl_refresh  # noqa: E402
 import ctrl_smoke  # noqa: E402
@@ -15,13 +15,7 @@ PERIODS = 40
 
 def steps(t, changes, initial):
     """A logic level with 50 ps edges centred on each change time."""
-    times, values = [t[0]], [initial * VDD]
-    for when, value in sorted(changes):
-        times += [when - EDGE / 2, when + EDGE / 2]
-        values += [values[-1], value * VDD]
-    times.append(t[-1])
-    values.append(values[-1])
-    return np.interp(t, times, values)
+    return logic_steps(t, changes, initial, VDD, EDGE)
 
 
 def synthetic(refresh_edge, periods=PERIODS, idle_ua=20.0):
@@ -127,7 +121,4 @@ def test_script_fails_without_file(tmp_path):
 
 
 def test_script_fails_on_garbled_file(tmp_path):
-    with open(f"{CASES}/ctrl_smoke_garbled.dat") as source:
-        (tmp_path / "ctrl_refresh.dat").write_text(source.read())
-    code, _ = run_post("ctrl_refresh.py", tmp_path)
-    assert code != 0
+    assert post_exit_on_case("ctrl_refresh.py", "ctrl_smoke_garbled.dat", "ctrl_refresh.dat", tmp_path) != 0

@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
 
 import ctrl_smoke  # noqa: E402
+from conftest import logic_steps  # noqa: E402
 import waves  # noqa: E402
 
 VDD = 1.8
@@ -27,13 +28,7 @@ SECOND_SHARE = 31
 
 def steps(t, changes, initial):
     """A logic level with 50 ps edges centred on each change time."""
-    times, values = [t[0]], [initial * VDD]
-    for when, value in sorted(changes):
-        times += [when - EDGE / 2, when + EDGE / 2]
-        values += [values[-1], value * VDD]
-    times.append(t[-1])
-    values.append(values[-1])
-    return np.interp(t, times, values)
+    return logic_steps(t, changes, initial, VDD, EDGE)
 
 
 def delay(name, value):

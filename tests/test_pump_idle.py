@@ -1,7 +1,7 @@
 import numpy as np
 import pump_idle
 import pytest
-from conftest import CASES, run_post, write_dat
+from conftest import post_exit_on_case, run_post, write_dat
 
 import waves
 
@@ -121,10 +121,7 @@ def test_script_fails_without_file(tmp_path):
 
 
 def test_script_fails_on_garbled_file(tmp_path):
-    with open(f"{CASES}/pump_garbled.dat") as source:
-        (tmp_path / "pump_idle.dat").write_text(source.read())
-    code, _ = run_post("pump_idle.py", tmp_path)
-    assert code != 0
+    assert post_exit_on_case("pump_idle.py", "pump_garbled.dat", "pump_idle.dat", tmp_path) != 0
 
 
 def test_script_fails_without_a_column(tmp_path):
