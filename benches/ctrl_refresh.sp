@@ -66,9 +66,9 @@ cd_0 d_0 0 15f
 .control
 set num_threads=1
 save clk rst_n pre_n col_en wl_en wen share recycle clear rd ready vddl i(vvddl)
-* 522 periods after reset release; the clock edges are breakpoints, and a 1 ns bound between
-* them gives the same refresh period and schedule as 0.2 ns
-tran 20p 2625n 0 1n
+* 522 periods after reset release. The step bound keeps the flip-flops' inner nodes resolved:
+* with 1 ns the divider miscounted in simulation (no refresh at tt, one at edge 379 at ss)
+tran 20p 2625n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata ctrl_refresh.dat v(clk) v(rst_n) v(pre_n) v(col_en) v(wl_en) v(wen) v(share) v(recycle) v(clear) v(rd) v(ready) v(vddl) i(vvddl)

@@ -137,7 +137,11 @@ Second review
      - 56 of the 64 word lines are never selected in a transistor run, so a
        miswired final gate would pass.
      - medium
-     - A recorded typical-corner run that writes all 64 words with
-       address-dependent data and its complement and reads them back, kept out
-       of CI for its length.
-     - pending key ``all_words_run``
+     - Fixed. Four recorded typical-corner runs write every word and read it
+       back, with the low address nibble, the high one and their complements
+       as data: any two words differ in one of the runs, and every cell holds
+       a 0 and a 1. No row uses them, so CI leaves them out for their length;
+       they are run before a release. 0 errors of 256 bits in each run.
+     - benches ``all_words_low``, ``all_words_low_n``, ``all_words_high`` and
+       ``all_words_high_n`` (``signoff sim``, tt, schematic); the eight-word
+       pattern runs stay in CI

@@ -76,7 +76,8 @@ Charge ratio above the typical limit
 ------------------------------------
 
 The charge bench (``signoff sim signoff/eupcram.toml charge``, schematic)
-gives a worst recycling write of 0.740 of a fast write at tt, against 0.7.
+gave a worst recycling write of 0.740 of a fast write at tt, against 0.7,
+before the pump refresh, and gives 0.753 after it (see the end of this entry).
 The pump itself behaves as its equations say: the steady share level is 0.314
 and the return level 0.343 of vdd, close to 0.311 and 0.345 for a = 4.97. Three
 other terms raise the ratio:
@@ -121,9 +122,13 @@ Attempts, each at tt on the schematic:
      - 0.727
      - every write flips, as the reference writes do
 
-The row stays on the pending list with 0.740. The droop of the unselected line
-is the largest term, and the next attempt is to shorten the time in which a
-flipping cell discharges it.
+The row stays on the pending list. The droop of the unselected line is the
+largest term, and the next attempt is to shorten the time in which a flipping
+cell discharges it. The pump refresh (below) added three flip-flop clock pins
+and a gate to the sequencer; in the CI run after it the precharge ends about
+20 ps later, every write's charge moved by up to 1 %, and the worst write at tt
+went from 0.740 to 0.753 (steady 0.727 to 0.744) with no change in the bit
+slice. The cause of that sensitivity is not found yet.
 
 Pump drained by leakage during a long idle
 ------------------------------------------
@@ -157,4 +162,18 @@ datasheet asks for a reset.
 The divider and its synchroniser cost logic supply current: the
 ``ctrl_smoke`` bench at tt draws 106.6 uA on vddl over its recycling write and
 the read after it, against 92.7 uA without them.
+
+Refresh bench miscounting with a coarse step
+--------------------------------------------
+
+To save time the ``ctrl_refresh`` bench was first given a 1 ns step bound
+between clock edges. In the CI run with it the sequencer showed no refresh at
+tt and one at edge 379 at ss, while the same netlist with a 0.2 ns bound gives
+edge 515 at every corner, and a 0.2 ns run of tt and ss repeated that. The
+charge tolerance of the simulator is larger than the charge of a flip-flop's
+inner nodes, so a long step can resolve a latch the wrong way; with the finer
+step the divider counts right at every corner run. The bench keeps the 0.2 ns
+bound, and a further run
+with the tighter charge tolerance and the 1 ns bound also gave 515 at tt but
+took longer than the 0.2 ns one.
 

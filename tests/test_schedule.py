@@ -54,3 +54,34 @@ def test_clock_edges_sit_on_the_period():
     points = schedule.clock_wave(20e-9)
     rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0 and w == 1]
     assert rises[:3] == pytest.approx([4.95e-9, 9.95e-9, 14.95e-9])
+
+
+def test_all_words_runs_tell_every_pair_of_words_apart():
+    for first in range(64):
+        for second in range(first + 1, 64):
+            assert any(data(first) != data(second) for data in schedule.ALL_WORDS_DATA.values()), (first, second)
+
+
+def test_all_words_runs_store_both_levels_in_every_cell():
+    for addr in range(64):
+        for bit in range(4):
+            stored = {(data(addr) >> bit) & 1 for data in schedule.ALL_WORDS_DATA.values()}
+            assert stored == {0, 1}, (addr, bit)
+
+
+def test_all_words_run_writes_then_reads_every_word():
+    for name in schedule.ALL_WORDS_DATA:
+        ops = schedule.BENCHES[name]()
+        assert [op.addr for op in ops if op.kind == "fast"] == list(range(64))
+        assert [op.addr for op in ops if op.kind == "read"] == list(range(64))
+        assert schedule.expected_reads(ops) == [schedule.ALL_WORDS_DATA[name](addr) for addr in range(64)]
+    low = schedule.BENCHES["all_words_low"]()
+    assert schedule.expected_reads(low)[37] == 5
+    assert schedule.expected_reads(schedule.BENCHES["all_words_high_n"]())[37] == 6
+
+
+def test_every_macro_bench_ends_before_the_first_refresh():
+    # the first refresh clears the pump more than REFRESH_PERIODS edges after reset release
+    first_refresh = schedule.RESET_RELEASE + schedule.REFRESH_PERIODS * schedule.PERIOD
+    for name, make in schedule.BENCHES.items():
+        assert schedule.stop_time(make()) < first_refresh, name

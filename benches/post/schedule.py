@@ -14,6 +14,8 @@ RESET_RELEASE = 8e-9
 FIRST_REQUEST = 30e-9
 INPUT_DELAY = 0.5e-9
 PERIODS = {"fast": 2, "recycle": 4, "read": 2}
+# the sequencer refreshes the pump once in this many clock periods (rtl/eupcram_ctrl.sv)
+REFRESH_PERIODS = 512
 
 
 @dataclass
@@ -195,6 +197,24 @@ def charge():
     return start + burst + reads + after + reference + idle + cold
 
 
+# Data of the all-words runs. The low nibble of the address, the high one and their
+# complements: any two addresses differ in a bit that one of the nibbles holds, so a
+# word line that answers to another word's address shows in a run, and every cell
+# stores a 0 and a 1.
+ALL_WORDS_DATA = {
+    "all_words_low": lambda addr: addr & 0xF,
+    "all_words_low_n": lambda addr: ~addr & 0xF,
+    "all_words_high": lambda addr: (addr >> 2) & 0xF,
+    "all_words_high_n": lambda addr: ~(addr >> 2) & 0xF,
+}
+
+
+def all_words(data):
+    """A fast write of every word with its data, then a read of every word."""
+    words = range(64)
+    return [Op("fast", addr, data(addr)) for addr in words] + [Op("read", addr) for addr in words]
+
+
 BENCHES = {
     "charge": charge,
     "pattern_fast": lambda: pattern("fast"),
@@ -202,6 +222,7 @@ BENCHES = {
     "read": read_access,
     "current": current,
 }
+BENCHES.update({name: (lambda data=data: all_words(data)) for name, data in ALL_WORDS_DATA.items()})
 
 
 def stimulus_files():

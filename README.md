@@ -42,38 +42,45 @@ Reads run at 100 MHz in either mode.
 ## Results
 
 Every figure below is from the schematic (leaf cells from xschem, the sequencer
-as the kit's transistor netlists of its synthesised cells), simulated with
-`signoff sim signoff/eupcram.toml BENCH` at the corners named. No block is
-drawn yet, so no figure is from an extracted layout, and the two rows that the
-specification holds to extracted results are still open.
+as the kit's transistor netlists of its synthesised cells), from the CI run
+(`signoff run signoff/eupcram.toml`, the benches named, at the corners named)
+of the design with the pump refresh. No block is drawn yet, so no figure is
+from an extracted layout, and the two rows that the specification holds to
+extracted results are still open.
 
 | Row | Limit | Result | Corner | Bench |
 | --- | --- | --- | --- | --- |
 | pattern, fast writes at 100 MHz | 0 errors | 0 errors at every corner, highest unselected word line 5.0 mV | tt, ss, ff, sf, fs | pattern_fast |
 | pattern, recycling writes at 50 MHz | 0 errors | 0 errors at every corner, highest unselected word line 5.0 mV | tt, ss, ff, sf, fs | pattern_recycle |
 | reads through the bit slice under mismatch | 0 errors | 0 errors in 30 samples | tt | sense |
-| bit-line charge, recycling over fast write, typical | 0.7, extracted | **0.740, not met** (steady 0.727) | tt | charge |
-| bit-line charge, recycling over fast write, every corner | 0.8 | 0.772 | worst at ff | charge |
-| total write charge, pump drive included (stretch) | 0.85 | **1.32, not met** | tt | charge |
-| read access, clock pin to dout | 3 ns, extracted | 2.51 ns | ss, 1.62 V, 125 C | read |
+| bit-line charge, recycling over fast write, typical | 0.7, extracted | **0.753, not met** (steady 0.744) | tt | charge |
+| bit-line charge, recycling over fast write, every corner | 0.8 | 0.766 | worst at fs | charge |
+| total write charge, pump drive included (stretch) | 0.85 | **1.34, not met** | tt | charge |
+| read access, clock pin to dout | 3 ns, extracted | 2.52 ns | ss, 1.62 V, 125 C | read |
 | read SNM | 120 mV | 314.8 mV | worst at sf | snm |
 | read SNM, mean minus 3 sigma | 40 mV | 250.0 mV | worst at sf, 30 samples | snm |
 | write trip point | 250 mV | 537.6 mV | ss, 1.62 V, -40 C | write_trip |
-| average supply current, writes and reads at 50 MHz | 200 uA | 149.9 uA (77.7 uA of it on vddl) | tt | current |
-| standby current (stretch) | 5 uA | 0.38 uA | ff, 1.98 V, 125 C | standby |
+| average supply current, writes and reads at 50 MHz | 200 uA | 164.9 uA (92.5 uA of it on vddl) | tt | current |
+| standby current (stretch) | 5 uA | 0.42 uA | ff, 1.98 V, 125 C | standby |
+| recycling write after 2.6 us of idle, over the write before it (project row) | 1.01 | 0.9993 | worst at ff | pump_idle |
+| sequencer schedule over a pump refresh (project row) | 0 errors | 0 | tt, ss, ff | ctrl_refresh |
+| clock edges from reset release to the refresh (project row) | 512 to 519 | 515 | tt, ss, ff | ctrl_refresh |
 | model against transistors | 10 % | not built | | |
 | sequencer bench, reset test, OpenROAD flow | | not built | | |
 
-Further figures of the charge bench at tt: share level 0.314 and return level
-0.343 of vdd, pump nodes within -0.074 V and 0.90 V, smallest gap between
-conflicting phases 2.03 ns (1.62 ns at ss), and 0.728 for the first write
-after 1 us of idle. The read at ss, 125 C reaches the word line 1.09 ns and sae
-1.80 ns after the clock edge.
+Further figures of the charge bench at tt: share level 0.315 and return level
+0.344 of vdd, pump nodes within -0.074 V and 0.90 V (-0.088 V and 1.01 V at
+ff), smallest gap between conflicting phases 2.03 ns (1.61 ns at ss), 0.742
+for the first write after reset and 0.732 for the write after 1 us of idle,
+which `ratio` counts as well. The warm-up after reset, which each refresh
+repeats, draws 50.0 fC a bit from vpre, 78 nA for the macro once in 512
+periods. The read at ss, 125 C reaches the word line 1.12 ns and sae 1.81 ns
+after the clock edge.
 
 ![bit-line charge per recycling write](doc/charge_per_write.png)
 
 The plot is made from a charge bench run folder by `tools/plot_charge.py`
-(it needs matplotlib).
+(it needs matplotlib); this one is from the tt folder of the CI run above.
 
 Everything not met or not built is listed in `signoff/pending`.
 
@@ -130,6 +137,16 @@ On a fresh machine two commands do all the set-up:
 
 CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
+
+Before a release, four runs at tt write every word and read it back, with the
+low address nibble, the high one and their complements as data, so that a word
+line answering to another word's address shows. They take about 25 minutes
+each, so no row uses them and CI leaves them out:
+
+    signoff sim -j 4 signoff/eupcram.toml all_words_low all_words_low_n all_words_high all_words_high_n --corner tt
+
+Their last run, on the design with the pump refresh, gave 0 errors of 256 bits
+in each, with the highest unselected word line at 3.6 mV (schematic).
 
 ## Layout of the sources
 
