@@ -169,11 +169,13 @@ Refresh bench miscounting with a coarse step
 To save time the ``ctrl_refresh`` bench was first given a 1 ns step bound
 between clock edges. In the CI run with it the sequencer showed no refresh at
 tt and one at edge 379 at ss, while the same netlist with a 0.2 ns bound gives
-edge 515 at every corner, and a 0.2 ns run of tt and ss repeated that. The
-charge tolerance of the simulator is larger than the charge of a flip-flop's
-inner nodes, so a long step can resolve a latch the wrong way; with the finer
-step the divider counts right at every corner run. The bench keeps the 0.2 ns
-bound, and a further run
-with the tighter charge tolerance and the 1 ns bound also gave 515 at tt but
-took longer than the 0.2 ns one.
-
+edge 515 at every corner, and a 0.2 ns run of tt and ss repeated that. A
+0.5 ns bound failed in the same way at ss and fs; a run at fs with the
+divider's nodes saved showed its sixth stage missing the fall that the 512th
+edge should ripple into it, which the same run with 0.2 ns did not. The likely
+cause is the simulator's charge tolerance, which is larger than the charge of
+a flip-flop's inner nodes, so that a long step resolves a latch the wrong way;
+with the finer step the divider counts right at every corner run. The bench
+keeps the 0.2 ns bound (the macro benches run at 0.1 ns). A run with a
+tighter charge tolerance and the 1 ns bound also gave 515 at tt, but took
+longer than the 0.2 ns one.
