@@ -48,4 +48,3 @@ def post_exit_on_case(script, case, name, folder):
     with open(os.path.join(CASES, case)) as source:
         (folder / name).write_text(source.read())
     return run_post(script, folder)[0]
-

@@ -12,7 +12,6 @@ import schedule  # noqa: E402
 import waves  # noqa: E402
 
 COLUMNS = 4
-BITS = 4
 PUMP_NODES = ("xslice.xpump.out", "xslice.xpump.cap1", "xslice.xpump.cap2")
 SETTLE = 0.1e-9
 
@@ -135,7 +134,7 @@ def measure_charge(table, ops, vdd):
         "gap_ns": min(gaps(table, slot, vdd) for slot in recycling) * 1e9,
         "unselected_fc": max(unselected) * 1e15,
         "refresh_fc": refresh * 1e15,
-        "refresh_na": BITS * refresh / (schedule.REFRESH_PERIODS * schedule.PERIOD) * 1e9,
+        "refresh_na": pattern.BITS * refresh / (schedule.REFRESH_PERIODS * schedule.PERIOD) * 1e9,
     }
 
 

@@ -27,13 +27,7 @@ def measure(table):
     if len(shares) < 3 or len(recycles) != len(shares) - 1:
         raise waves.MeasureError(f"{len(shares)} shares and {len(recycles)} recycles")
 
-    # each recycling write from a half before its share to two halves after its recycle
-    writes = []
-    for (share_rise, share_fall), (recycle_rise, recycle_fall) in zip(shares[1:], recycles):
-        if not share_fall < recycle_rise < share_fall + 4 * HALF:
-            raise waves.MeasureError(f"recycle at {recycle_rise:g} out of step with share")
-        side = int(waves.value_at(t, data, share_rise) > half)
-        writes.append((side, share_rise - HALF, recycle_fall + 2 * HALF))
+    writes = pump_levels.recycling_writes(t, data, shares, recycles, half)
     gaps = [start - writes[index][2] for index, (_, start, _) in enumerate(writes[1:])]
     idle_index = int(np.argmax(gaps)) + 1
     if gaps[idle_index - 1] <= 0 or idle_index != len(writes) - 1:

@@ -45,6 +45,19 @@ def settling(t, line, start, stop):
     return (t[outside[-1] + 1] - start) / math.log(100)
 
 
+def recycling_writes(t, data, shares, recycles, half):
+    """Each recycling write after the warm-up share as the data line it pulls low
+    (0 for dl, 1 for dlb) and its window, from a half before its share to two halves
+    after its recycle."""
+    writes = []
+    for number, ((share_rise, share_fall), (recycle_rise, recycle_fall)) in enumerate(zip(shares[1:], recycles), 1):
+        if not share_fall < recycle_rise < share_fall + 4 * HALF:
+            raise waves.MeasureError(f"write {number}: recycle out of step with share")
+        side = int(waves.value_at(t, data, share_rise) > half)
+        writes.append((side, share_rise - HALF, recycle_fall + 2 * HALF))
+    return writes
+
+
 def pump_model(a):
     """Steady-state share level, return level and charge ratio for a = 2C/C_b."""
     share = (4 + a) / (4 + 5 * a)
@@ -79,17 +92,12 @@ def measure(table):
     results["a"] = a
     results["warmup_share"] = first_share
 
-    writes = []
-    for number, (share_pulse, recycle_pulse) in enumerate(zip(shares[1:], recycles), 1):
-        share_rise, share_fall = share_pulse
-        recycle_rise, recycle_fall = recycle_pulse
-        if not share_fall < recycle_rise < share_fall + 4 * HALF:
-            raise waves.MeasureError(f"write {number}: recycle out of step with share")
-        side = int(waves.value_at(t, data, share_rise) > half)
+    writes = recycling_writes(t, data, shares, recycles, half)
+    for number, ((side, _, _), (share_rise, share_fall), (recycle_rise, recycle_fall)) in enumerate(
+            zip(writes, shares[1:], recycles), 1):
         line = lines[side]
         results[f"share_{number}"] = waves.value_at(t, line, share_fall - SETTLED) / vdd
         results[f"return_{number}"] = waves.value_at(t, line, recycle_fall - SETTLED) / vdd
-        writes.append((side, share_rise - HALF, recycle_fall + 2 * HALF))
         share_tau = settling(t, line, share_rise, share_fall)
         return_tau = settling(t, line, recycle_rise, recycle_fall)
     results["share_tau_ns"] = share_tau * 1e9
