@@ -41,7 +41,7 @@ xcolumn_3 bl_3 br_3
 + wl3 wl7 wl11 wl15 wl19 wl23 wl27 wl31 wl35 wl39 wl43 wl47 wl51 wl55 wl59 wl63
 + pre_n vpre_c3 vdd 0 column
 xslice bl_0 br_0 bl_1 br_1 bl_2 br_2 bl_3 br_3
-+ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d0 wen share recycle clear pre_n sae rst_n q0
++ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d0 wen share_bit recycle_bit clear_bit pre_n sae rst_n q0
 + vslice vpre_dl 0 bitslice
 xout q0 dout0 vdd 0 wldriver
 xcapture0 clk dout0 0 0 vbench vbench capture0 sky130_fd_sc_hd__dfxtp_1
@@ -66,9 +66,17 @@ cwire_pre_n pre_n 0 30f
 cwire_col_en col_en 0 10f
 cwire_wl_en wl_en 0 10f
 cwire_wen wen 0 10f
-cwire_share share 0 10f
-cwire_recycle recycle 0 10f
-cwire_clear clear 0 10f
+cwire_share share 0 7.5f
+cwire_recycle recycle 0 7.5f
+cwire_clear clear 0 7.5f
+
+* the pump's control lines metered into this bit, with its quarter of each wire
+vmeter_share share share_bit 0
+vmeter_recycle recycle recycle_bit 0
+vmeter_clear clear clear_bit 0
+cwire_share_bit share_bit 0 2.5f
+cwire_recycle_bit recycle_bit 0 2.5f
+cwire_clear_bit clear_bit 0 2.5f
 cwire_rd rd 0 10f
 cwire_sae sae 0 10f
 cwire_a0 a0 0 10f
@@ -83,9 +91,13 @@ cwire_d2 d2 0 10f
 cwire_d3 d3 0 10f
 
 .include $ROOT/benches/stimulus/charge.inc
-.save v(share) v(recycle) v(pre_n) v(wl0) v(wl1) v(wl2) v(wl3)
+.save v(share) v(recycle) v(clear) v(pre_n) v(wl0) v(wl1) v(wl2) v(wl3)
 .save v(xslice.dl) v(xslice.dlb) v(xslice.xpump.out) v(xslice.xpump.cap1) v(xslice.xpump.cap2)
+.save v(bl_0) v(br_0) v(bl_1) v(br_1) v(bl_2) v(br_2) v(bl_3) v(br_3)
 .save i(vvpre_c0) i(vvpre_c1) i(vvpre_c2) i(vvpre_c3) i(vvpre_dl) i(vvslice)
+.save i(vmeter_share) i(vmeter_recycle) i(vmeter_clear)
+* tight charge tolerance, because the default lets the step skip over switch edges and moves a write's charge by 1 %
+.options chgtol=1e-16
 .control
 set num_threads=1
 run

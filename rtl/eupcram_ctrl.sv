@@ -20,6 +20,7 @@ module eupcram_ctrl (
 );
 
     logic       clearing;
+    logic       warm_pending;
     logic       busy;
     logic [1:0] step;
     logic       idle;
@@ -60,8 +61,8 @@ module eupcram_ctrl (
     // pump refresh
     // Leakage drains the pump during a long idle (about 40 % of its charge in 200 us
     // at ff, 1.98 V, 125 C), so once in 512 clock periods (2.6 us at 200 MHz) the
-    // sequencer clears it and shares it once more with a precharged column, as after
-    // reset. The divider ripples, so only its first stage runs at the clock rate. Its
+    // sequencer clears it and shares it twice more with a precharged column, as
+    // after reset. The divider ripples, so only its first stage runs at the clock rate. Its
     // last stage falls once in 512 periods and sets refresh_due, which two flip-flops
     // bring into the clock domain. From then on ready is low, so a request waits, and
     // the next idle period starts the refresh. Its clearing period resets refresh_due.
@@ -96,8 +97,13 @@ module eupcram_ctrl (
         else refresh_sync <= {refresh_sync[0], refresh_due};
     end
 
-    assign refresh = idle && refresh_sync[1];
-    assign accepting = idle && !refresh_sync[1];
+    // The warm-up shares twice, with an idle period between the two, so ready
+    // stays low until the second share is done.
+    logic rewarm;
+
+    assign refresh = idle && refresh_sync[1] && !warm_pending;
+    assign rewarm = idle && warm_pending;
+    assign accepting = idle && !refresh_sync[1] && !warm_pending;
 
     // period decode
     logic start;
@@ -118,17 +124,20 @@ module eupcram_ctrl (
 
     // Idle and the last period of every operation share one state, because both
     // precharge in the low half and accept the next request. step counts the first
-    // three periods of a recycling write (00, 01, 10) and marks the warm-up with 11.
-    // clearing is set by reset and by a refresh, and either leads into the warm-up.
+    // three periods of a recycling write (00, 01, 10) and marks a warm-up share with
+    // 11. clearing is set by reset and by a refresh, and either leads into two
+    // warm-up shares.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             clearing <= 1'b1;
+            warm_pending <= 1'b0;
             busy <= 1'b0;
             step <= 2'b00;
         end else begin
             clearing <= refresh;
-            busy <= clearing || start || slow_first || second;
-            step <= {clearing || second, clearing || slow_first};
+            warm_pending <= clearing || (warm_pending && !rewarm);
+            busy <= clearing || rewarm || start || slow_first || second;
+            step <= {clearing || rewarm || second, clearing || rewarm || slow_first};
         end
     end
 

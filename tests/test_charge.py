@@ -8,6 +8,10 @@ import waves
 VDD = 1.8
 FAST_COLUMN = 40e-15
 FAST_LINES = 10e-15
+SHARE_LINE = 4e-15
+RECYCLE_LINE = 2e-15
+# a refresh once in 512 periods over recycling writes of four periods
+REFRESH_SHARE = 4 / 512
 
 
 def synthetic_charge(ratios, gap_cut=0.0, setting=1.0):
@@ -17,9 +21,13 @@ def synthetic_charge(ratios, gap_cut=0.0, setting=1.0):
     slots = schedule.timeline(ops)
     t = np.arange(0, slots[-1].end + 2e-9, 20e-12)
     table = {"time": t}
-    for name in ["vvpre_c0", "vvpre_c1", "vvpre_c2", "vvpre_c3", "vvpre_dl", "vvslice"]:
+    for name in ["vvpre_c0", "vvpre_c1", "vvpre_c2", "vvpre_c3", "vvpre_dl", "vvslice",
+                 "vmeter_share", "vmeter_recycle", "vmeter_clear"]:
         table[f"i({name})"] = np.zeros_like(t)
-    for name in ["pre_n", "share", "recycle", "wl0", "wl1", "wl2", "wl3", "xslice.dl", "xslice.dlb"]:
+    for column in range(4):
+        table[f"bl_{column}"] = np.full_like(t, VDD)
+        table[f"br_{column}"] = np.full_like(t, VDD)
+    for name in ["pre_n", "share", "recycle", "clear", "wl0", "wl1", "wl2", "wl3", "xslice.dl", "xslice.dlb"]:
         table[name] = np.zeros_like(t)
     table["xslice.dl"][:] = VDD
     table["xslice.dlb"][:] = VDD
@@ -32,6 +40,10 @@ def synthetic_charge(ratios, gap_cut=0.0, setting=1.0):
     width = np.count_nonzero(warm) * 20e-12
     table["i(vvpre_c0)"][warm] = -30e-15 / width
     table["i(vvpre_dl)"][warm] = -10e-15 / width
+    # clear charged by 6 fC at power-up and discharged at reset release
+    table["clear"][(t >= 1e-9) & (t < 9e-9)] = VDD
+    table["i(vmeter_clear)"][(t >= 1e-9) & (t < 2e-9)] = 6e-15 / 1e-9
+    table["i(vmeter_clear)"][(t >= 9e-9) & (t < 10e-9)] = -6e-15 / 1e-9
     index = 0
     for slot in slots:
         if slot.op.kind == "idle":
@@ -45,12 +57,18 @@ def synthetic_charge(ratios, gap_cut=0.0, setting=1.0):
             scale = ratios.get(index, 0.65)
             index += 1
             table["share"][(t >= slot.edge + half) & (t < slot.edge + 2 * half)] = VDD
+            # 4 fC into the share line and 2 fC into the recycle line, each returned at its fall
+            for name, line_charge, at in (("vmeter_share", SHARE_LINE, half), ("vmeter_recycle", RECYCLE_LINE, 5 * half)):
+                rise = (t >= slot.edge + at) & (t < slot.edge + at + 0.2e-9)
+                fall = (t >= slot.edge + at + half) & (t < slot.edge + at + half + 0.2e-9)
+                table[f"i({name})"][rise] = line_charge / 0.2e-9
+                table[f"i({name})"][fall] = -line_charge / 0.2e-9
             table["wl%d" % slot.op.addr][(t >= slot.edge + 3 * half + gap_cut) & (t < slot.edge + 4 * half)] = VDD
             table["recycle"][(t >= slot.edge + 5 * half) & (t < slot.edge + 6 * half)] = VDD
             line = "xslice.dlb" if slot.op.data & 1 else "xslice.dl"
             table[line][(t >= slot.edge + half) & (t < slot.edge + 2 * half)] = 0.31 * VDD
             table[line][(t >= slot.edge + 2 * half) & (t < slot.edge + 6 * half)] = 0.33 * VDD
-        precharge = (t >= slot.end - half) & (t < slot.end)
+        precharge = (t >= slot.end - half) & (t < slot.end - 1e-12)
         width = np.count_nonzero(precharge) * 20e-12
         table["i(vvpre_c%d)" % (slot.op.addr % 4)][precharge] = -scale * FAST_COLUMN / width
         table["i(vvpre_dl)"][precharge] = -scale * FAST_LINES / width
@@ -67,7 +85,16 @@ def test_steady_ratio_and_levels():
     assert figures["ratio"] == pytest.approx(0.65, rel=0.01)
     assert figures["steady_ratio"] == pytest.approx(0.65, rel=0.01)
     assert figures["fast_fc"] == pytest.approx(50, rel=0.01)
-    assert figures["total_ratio"] == pytest.approx((0.65 * 50 + 5) / 55, rel=0.01)
+    overhead = (40 + 6) * REFRESH_SHARE
+    assert figures["total_ratio"] == pytest.approx((0.65 * 50 + 5 + 4 + 2 + overhead) / 55, rel=0.01)
+    assert figures["drive_share_fc"] == pytest.approx(4.0, rel=0.02)
+    assert figures["drive_recycle_fc"] == pytest.approx(2.0, rel=0.02)
+    assert figures["drive_slice_fc"] == pytest.approx(5.0, rel=0.02)
+    assert figures["fast_drive_fc"] == pytest.approx(5.0, rel=0.02)
+    assert figures["refresh_per_write_fc"] == pytest.approx(overhead, rel=0.02)
+    assert figures["refresh_clear_fc"] == pytest.approx(6.0, rel=0.02)
+    assert figures["settle_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["idle_column_fc"] == pytest.approx(0.0, abs=0.01)
     assert figures["share_level"] == pytest.approx(0.31, abs=0.005)
     assert figures["return_level"] == pytest.approx(0.33, abs=0.005)
     assert figures["pump_min_v"] == pytest.approx(-0.05)
@@ -85,26 +112,68 @@ def test_setting_writes_are_not_the_reference():
     assert measure(synthetic_charge({}, setting=2.0))["fast_fc"] == pytest.approx(50, rel=0.01)
 
 
-def test_write_after_the_idle_counts():
-    figures = measure(synthetic_charge({10: 0.82}))
-    assert figures["cold_ratio"] == pytest.approx(0.82, rel=0.01)
+def test_last_write_counts():
+    figures = measure(synthetic_charge({9: 0.82}))
     assert figures["ratio"] == pytest.approx(0.82, rel=0.01)
     assert figures["steady_ratio"] == pytest.approx(0.65, rel=0.01)
 
 
-@pytest.mark.parametrize("ratios", [{3: 0.74, 10: 0.70}, {3: 0.70, 10: 0.74}])
-def test_worst_of_burst_and_idle_write_in_either_order(ratios):
+@pytest.mark.parametrize("ratios", [{3: 0.74, 9: 0.70}, {3: 0.70, 9: 0.74}])
+def test_worst_of_burst_and_late_write_in_either_order(ratios):
     assert measure(synthetic_charge(ratios))["ratio"] == pytest.approx(0.74, rel=0.01)
 
 
-def test_warm_up_charge_and_its_average_current():
+def test_line_off_its_level_at_a_window_end_fails():
+    table = synthetic_charge({})
+    t = table["time"]
+    edge = schedule.timeline(schedule.charge())[6].edge
+    table["br_2"][np.abs(t - edge) < 0.5e-9] = VDD - 0.02
+    with pytest.raises(waves.MeasureError):
+        measure(table)
+
+
+def test_idle_column_charge_fails():
+    table = synthetic_charge({})
+    t = table["time"]
+    slot = schedule.timeline(schedule.charge())[5]
+    # column 3 is left alone by this write, yet draws 1 fC in its window
+    assert slot.op.addr % 4 != 3
+    table["i(vvpre_c3)"][(t >= slot.edge + 1e-9) & (t < slot.edge + 2e-9)] = -1e-15 / 1e-9
+    with pytest.raises(waves.MeasureError):
+        measure(table)
+
+
+def test_small_idle_column_charge_is_printed():
+    table = synthetic_charge({})
+    t = table["time"]
+    slot = schedule.timeline(schedule.charge())[5]
+    table["i(vvpre_c3)"][(t >= slot.edge + 1e-9) & (t < slot.edge + 2e-9)] = -0.3e-15 / 1e-9
+    assert measure(table)["idle_column_fc"] == pytest.approx(0.3, rel=0.02)
+
+
+def test_share_line_discharge_is_not_drive():
+    table = synthetic_charge({})
+    table["i(vmeter_share)"] = np.minimum(table["i(vmeter_share)"], 0.0)
+    assert measure(table)["drive_share_fc"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ringing_on_a_quiet_line_is_not_drive():
+    table = synthetic_charge({})
+    # 10 uA of alternating current from sample to sample while the line is low
+    ringing = 10e-6 * (-1.0) ** np.arange(table["time"].size)
+    table["i(vmeter_recycle)"] = np.where(table["recycle"] > VDD / 2, table["i(vmeter_recycle)"],
+                                          table["i(vmeter_recycle)"] + ringing)
+    assert measure(table)["drive_recycle_fc"] == pytest.approx(2.0, abs=0.15)
+
+
+def test_refresh_charge_and_its_average_current():
     figures = measure(synthetic_charge({}))
     assert figures["refresh_fc"] == pytest.approx(40.0, rel=0.01)
     # four bits, once in 512 periods of 5 ns
     assert figures["refresh_na"] == pytest.approx(4 * 40e-15 / (512 * 5e-9) * 1e9, rel=0.01)
 
 
-def test_no_warm_up_charge_fails():
+def test_no_refresh_charge_fails():
     table = synthetic_charge({})
     t = table["time"]
     for name in ("i(vvpre_c0)", "i(vvpre_dl)"):

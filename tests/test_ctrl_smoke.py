@@ -19,11 +19,11 @@ RESET_AT = 0.8
 NAMES = ctrl_smoke.PULSES + ctrl_smoke.LEVELS + ctrl_smoke.ADDRESS + ctrl_smoke.DATA
 
 # half indices in the bench's schedule
-FIRST_SHARE = 9
-FIRST_RECYCLE = 13
-FIRST_READ = 16
-SECOND_READ = 24
-SECOND_SHARE = 31
+FIRST_SHARE = 13
+FIRST_RECYCLE = 17
+FIRST_READ = 20
+SECOND_READ = 28
+SECOND_SHARE = 35
 
 
 def steps(t, changes, initial):
@@ -46,7 +46,7 @@ def reset_delay(name):
 def synthetic(overrides=None):
     """Ideal outputs for the bench's schedule, with clock edges every 2.5 ns from 5 ns."""
     overrides = overrides or {}
-    t = np.arange(0.0, 136.0, 0.005)
+    t = np.arange(0.0, 156.0, 0.005)
     halves, _ = ctrl_smoke.schedule(ctrl_smoke.OPERATIONS)
     starts = [5.0 + 2.5 * index for index in range(len(halves) + 1)]
     clock = [(when, 1 - index % 2) for index, when in enumerate(starts)]
@@ -75,7 +75,7 @@ def synthetic(overrides=None):
         table[name] = steps(t, changes, segments_level or 0)
 
     current = np.full_like(t, -50e-6)
-    current[(t >= 25.0) & (t < 40.0)] = -100e-6
+    current[(t >= 35.0) & (t < 50.0)] = -100e-6
     table["i(vvddl)"] = current
     return table
 
@@ -122,29 +122,29 @@ def test_smallest_gap_of_either_write(half):
 def test_overlap_is_negative():
     table = synthetic()
     t = table["time"] * 1e9
-    # recycle held until 43.5 ns, past the precharge start at 42.7 ns
-    table["recycle"][(t > 39.0) & (t < 43.5)] = VDD
+    # recycle held until 53.5 ns, past the precharge start at 52.7 ns
+    table["recycle"][(t > 49.0) & (t < 53.5)] = VDD
     assert ctrl_smoke.measure_table(table)["gap_ns"] == pytest.approx(-0.8, abs=0.01)
 
 
 def test_runt_between_samples_counts_two_edges():
     table = synthetic()
     t = table["time"] * 1e9
-    table["share"][(t > 31.0) & (t < 31.2)] = VDD
+    table["share"][(t > 41.0) & (t < 41.2)] = VDD
     assert ctrl_smoke.measure_table(table)["errors"] == 2
 
 
 def test_missing_pulse_counts():
     table = synthetic()
     t = table["time"] * 1e9
-    table["recycle"][(t > 37.5) & (t < 41.0)] = 0.0
+    table["recycle"][(t > 47.5) & (t < 51.0)] = 0.0
     assert ctrl_smoke.measure_table(table)["errors"] == 3
 
 
 def test_address_change_while_busy_counts():
     table = synthetic()
     t = table["time"] * 1e9
-    table["a_5"][(t > 85.3) & (t < 95.3)] = 0.0
+    table["a_5"][(t > 95.3) & (t < 105.3)] = 0.0
     assert ctrl_smoke.measure_table(table)["errors"] == 4
 
 
@@ -152,7 +152,7 @@ def test_slow_reset_output():
     figures = ctrl_smoke.measure_table(synthetic())
     table = synthetic()
     t = table["time"] * 1e9
-    reset = 5.0 + 2.5 * 43 + RESET_AT
+    reset = 5.0 + 2.5 * 47 + RESET_AT
     table["pre_n"] = np.where((t > reset) & (t < reset + 0.9), VDD, table["pre_n"])
     assert ctrl_smoke.measure_table(table)["reset_off_ns"] == pytest.approx(0.9, abs=0.01)
     assert figures["reset_off_ns"] < 0.9

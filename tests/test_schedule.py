@@ -15,8 +15,8 @@ def test_committed_stimulus_matches_its_generator():
 
 def test_operations_follow_each_other_by_their_periods():
     slots = schedule.timeline([schedule.Op("recycle", 1, 2), schedule.Op("fast", 3, 4), schedule.Op("read", 3)])
-    assert [slot.edge for slot in slots] == pytest.approx([30e-9, 50e-9, 60e-9])
-    assert slots[-1].end == pytest.approx(70e-9)
+    assert [slot.edge for slot in slots] == pytest.approx([35e-9, 55e-9, 65e-9])
+    assert slots[-1].end == pytest.approx(75e-9)
 
 
 def test_inputs_change_only_while_the_clock_is_high():

@@ -14,6 +14,12 @@ import waves  # noqa: E402
 COLUMNS = 4
 PUMP_NODES = ("xslice.xpump.out", "xslice.xpump.cap1", "xslice.xpump.cap2")
 SETTLE = 0.1e-9
+PUMP_LINES = (("vmeter_share", "share"), ("vmeter_recycle", "recycle"))
+CLEAR_LINE = ("vmeter_clear", "clear")
+EDGE_GUARD = 0.2e-9
+# a settled window: lines within 5 mV of vdd at its ends, 0.5 fC at most in an idle column
+SETTLED_V = 5e-3
+IDLE_COLUMN_Q = 0.5e-15
 
 
 def supply_charge(table, name, start, stop):
@@ -21,13 +27,54 @@ def supply_charge(table, name, start, stop):
     return -waves.integrate(t, waves.column(table, f"i({name})"), start, stop)
 
 
+def driven_charge(table, meter, line, start, stop):
+    """Charge that a metered control line draws from its driver between start and
+    stop: the current into its load from just before each rise to just before the
+    fall, since the discharge at the fall goes to ground."""
+    t = waves.column(table, "time")
+    current = waves.column(table, f"i({meter})")
+    level = waves.column(table, line)
+    half = 0.5 * float(np.max(level))
+    charge = 0.0
+    for rise in waves.crossings(t, level, half, "rise"):
+        try:
+            fall = waves.cross(t, level, half, "fall", rise)
+        except waves.MeasureError:
+            fall = t[-1] + EDGE_GUARD
+        begin, end = max(start, rise - EDGE_GUARD, t[0]), min(stop, fall - EDGE_GUARD, t[-1])
+        if begin < end:
+            charge += waves.integrate(t, current, begin, end)
+    return charge
+
+
 def write_charges(table, slot):
-    """Precharge charge of one write, per column and for the data lines, and the
-    bit slice's own supply charge (switch drive, write driver, sense amplifier)."""
+    """Precharge charge of one write, per column and for the data lines, the bit
+    slice's own supply charge (write driver, sense amplifier) and the charge of the
+    pump's share and recycle lines."""
     columns = [supply_charge(table, f"vvpre_c{c}", slot.edge, slot.end) for c in range(COLUMNS)]
     lines = supply_charge(table, "vvpre_dl", slot.edge, slot.end)
     drive = supply_charge(table, "vvslice", slot.edge, slot.end)
-    return columns, lines, drive
+    pump_lines = [driven_charge(table, meter, line, slot.edge, slot.end) for meter, line in PUMP_LINES]
+    return columns, lines, drive, pump_lines
+
+
+def balance(table, ops, vdd):
+    """Largest distance of a line from the precharge level at a window's ends, and
+    largest charge that a column left alone by a write draws in its window. Both
+    must be near zero, or a window meters part of its neighbour's precharge."""
+    t = waves.column(table, "time")
+    names = [f"{side}_{c}" for c in range(COLUMNS) for side in ("bl", "br")] + ["xslice.dl", "xslice.dlb"]
+    lines = [waves.column(table, name) for name in names]
+    slots = schedule.timeline(ops)
+    ends = [slot.edge for slot in slots] + [slots[-1].end]
+    settle = max(abs(waves.value_at(t, line, when) - vdd) for line in lines for when in ends)
+    idle = max(abs(supply_charge(table, f"vvpre_c{c}", slot.edge, slot.end))
+               for slot in slots if slot.op.is_write for c in range(COLUMNS) if c != slot.op.addr % COLUMNS)
+    if settle > SETTLED_V:
+        raise waves.MeasureError(f"a line is {settle * 1e3:.1f} mV off the precharge level at a window's end")
+    if idle > IDLE_COLUMN_Q:
+        raise waves.MeasureError(f"a column that no write opens draws {idle * 1e15:.2f} fC in a window")
+    return settle, idle
 
 
 def low_line(slot):
@@ -67,16 +114,6 @@ def gaps(table, slot, vdd):
     return min(share_on - precharge_end, word_on - share_off, recycle_on - word_off, precharge_on - recycle_off)
 
 
-def warm_up_charge(table):
-    """Precharge charge of the bit from the warm-up edge after reset release to the
-    first request: the share of the cleared pump with a precharged column and the
-    precharge after it, which a refresh repeats."""
-    periods = -(-(schedule.RESET_RELEASE - schedule.FIRST_EDGE) // schedule.PERIOD)
-    start = schedule.FIRST_EDGE + periods * schedule.PERIOD
-    names = [f"vvpre_c{c}" for c in range(COLUMNS)] + ["vvpre_dl"]
-    return sum(supply_charge(table, name, start, schedule.FIRST_REQUEST) for name in names)
-
-
 def traffic(ops):
     """Recycling writes in order, and the fast writes that are the reference."""
     slots = schedule.timeline(ops)
@@ -90,33 +127,32 @@ def traffic(ops):
     return recycling, fast
 
 
-def measure_charge(table, ops, vdd):
+def write_figures(table, ops, vdd, overhead=0.0):
+    """Charge of every recycling write against the mean fast write, with the pump's
+    levels and the phase gaps: the figures that the macro's bit and the slice alone
+    share. total_ratio adds the slice's own drive, the pump's share and recycle
+    lines and the given overhead of each recycling write."""
     recycling, fast = traffic(ops)
-    # the last write follows a long idle; it counts in ratio as every other does
-    cold_slot = recycling[-1]
-    warm = recycling[:-1]
     charges = {id(slot): write_charges(table, slot) for slot in recycling + fast}
 
     def lines(slot):
-        columns, data_lines, _ = charges[id(slot)]
+        columns, data_lines, _, _ = charges[id(slot)]
         return sum(columns) + data_lines
 
     def drive(slot):
-        return charges[id(slot)][2]
+        return charges[id(slot)][2] + sum(charges[id(slot)][3])
 
     fast_lines = float(np.mean([lines(slot) for slot in fast]))
     fast_total = float(np.mean([lines(slot) + drive(slot) for slot in fast]))
     if fast_lines <= 0 or fast_total <= 0:
         raise waves.MeasureError("fast writes draw no precharge charge")
     ratios = [lines(slot) / fast_lines for slot in recycling]
-    totals = [(lines(slot) + drive(slot)) / fast_total for slot in recycling]
-    refresh = warm_up_charge(table)
-    if refresh <= 0:
-        raise waves.MeasureError("the warm-up after reset draws no precharge charge")
-    steady = warm[4:8] if len(warm) >= 8 else warm[-4:]
+    totals = [(lines(slot) + drive(slot) + overhead) / fast_total for slot in recycling]
+    steady = recycling[4:8] if len(recycling) >= 8 else recycling[-4:]
     unselected = [sum(q for c, q in enumerate(charges[id(slot)][0]) if c != slot.op.addr % COLUMNS)
-                  for slot in warm]
+                  for slot in recycling]
     share, returned = levels(table, steady[-1], vdd)
+    settle, idle = balance(table, ops, vdd)
     t = waves.column(table, "time")
     after_reset = t > schedule.FIRST_REQUEST - schedule.PERIOD
     nodes = [waves.column(table, name)[after_reset] for name in PUMP_NODES]
@@ -125,17 +161,48 @@ def measure_charge(table, ops, vdd):
         "total_ratio": max(totals),
         "steady_ratio": float(np.mean([lines(slot) / fast_lines for slot in steady])),
         "first_ratio": ratios[0],
-        "cold_ratio": lines(cold_slot) / fast_lines,
         "fast_fc": fast_lines * 1e15,
+        "fast_drive_fc": (fast_total - fast_lines) * 1e15,
+        "drive_slice_fc": float(np.mean([charges[id(slot)][2] for slot in steady])) * 1e15,
+        "drive_share_fc": float(np.mean([charges[id(slot)][3][0] for slot in steady])) * 1e15,
+        "drive_recycle_fc": float(np.mean([charges[id(slot)][3][1] for slot in steady])) * 1e15,
         "share_level": share,
         "return_level": returned,
         "pump_min_v": float(min(np.min(node) for node in nodes)),
         "pump_max_v": float(max(np.max(node) for node in nodes)),
         "gap_ns": min(gaps(table, slot, vdd) for slot in recycling) * 1e9,
         "unselected_fc": max(unselected) * 1e15,
-        "refresh_fc": refresh * 1e15,
-        "refresh_na": pattern.BITS * refresh / (schedule.REFRESH_PERIODS * schedule.PERIOD) * 1e9,
+        "settle_mv": settle * 1e3,
+        "idle_column_fc": idle * 1e15,
     }
+
+
+def refresh_charges(table):
+    """Precharge charge of the bit from the warm-up edge after reset release to the
+    first request, and the charge of its clear line over the same time: what each
+    refresh repeats."""
+    periods = -(-(schedule.RESET_RELEASE - schedule.FIRST_EDGE) // schedule.PERIOD)
+    start = schedule.FIRST_EDGE + periods * schedule.PERIOD
+    names = [f"vvpre_c{c}" for c in range(COLUMNS)] + ["vvpre_dl"]
+    lines = sum(supply_charge(table, name, start, schedule.FIRST_REQUEST) for name in names)
+    # clear rises at the refresh; after reset it is already high, so its rise counts once here
+    clear = driven_charge(table, *CLEAR_LINE, 0.0, schedule.FIRST_REQUEST)
+    return lines, clear
+
+
+def measure_charge(table, ops, vdd):
+    refresh, clear = refresh_charges(table)
+    if refresh <= 0:
+        raise waves.MeasureError("the warm-up after reset draws no precharge charge")
+    # a refresh once in REFRESH_PERIODS, spread over back-to-back recycling writes
+    share = schedule.PERIODS["recycle"] / schedule.REFRESH_PERIODS
+    overhead = (refresh + clear) * share
+    figures = write_figures(table, ops, vdd, overhead)
+    figures["refresh_fc"] = refresh * 1e15
+    figures["refresh_clear_fc"] = clear * 1e15
+    figures["refresh_per_write_fc"] = overhead * 1e15
+    figures["refresh_na"] = pattern.BITS * refresh / (schedule.REFRESH_PERIODS * schedule.PERIOD) * 1e9
+    return figures
 
 
 def measure():

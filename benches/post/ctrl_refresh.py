@@ -18,7 +18,7 @@ def operations(reset_periods, refresh_edge, periods):
     the warm-up, idle, one period with the refresh due and ready low, and the refresh
     clearing the pump from the given edge after reset release (the first edge after
     release is edge 1), then its warm-up and idle again."""
-    warm_edges = 2
+    warm_edges = len(ctrl_smoke.HALVES["warm"][0])
     idle_before = refresh_edge - 1 - warm_edges - 1
     idle_after = periods - reset_periods - warm_edges - idle_before - 1 - 1 - warm_edges
     if idle_before < 0 or idle_after < 0:

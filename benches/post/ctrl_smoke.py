@@ -26,7 +26,7 @@ HALVES = {
     "recycling": ([("gap", "share"), ("gap", "write"), ("gap", "recycle"), ("gap", "pre")], [0, 0, 0, 1]),
     "fast": ([("gap", "write"), ("gap", "pre")], [0, 1]),
     "read": ([("access", "gap"), ("pre", "pre")], [0, 1]),
-    "warm": ([("gap", "share"), ("gap", "pre")], [0, 1]),
+    "warm": ([("gap", "share"), ("gap", "pre"), ("gap", "share"), ("gap", "pre")], [0, 0, 0, 1]),
     "idle": ([("pre", "pre")], [1]),
     # an idle period with a refresh due, in which ready is low
     "due": ([("pre", "pre")], [0]),
@@ -97,9 +97,11 @@ def schedule(operations):
             address, data = (0, 0) if kind == "warm" else (operation + (None, None))[1:3]
             for index, (high, low) in enumerate(pairs):
                 halves.append([Segment(high, ready[index], 0, address, data)])
-                # the input latches are open in the low half of the last period
-                if index == len(pairs) - 1:
+                # the input latches are open in the low half of the last period, and in
+                # the idle period between the two warm-up shares
+                if index == len(pairs) - 1 or (kind == "warm" and index == 1):
                     halves.append([Segment(low, ready[index], 0)])
+                    address, data = None, None
                 else:
                     halves.append([Segment(low, ready[index], 0, address, data)])
         owners.append((kind, first, len(halves) - 1))

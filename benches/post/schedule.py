@@ -11,7 +11,7 @@ PERIOD = 5e-9
 EDGE = 100e-12
 FIRST_EDGE = 5e-9
 RESET_RELEASE = 8e-9
-FIRST_REQUEST = 30e-9
+FIRST_REQUEST = 35e-9
 INPUT_DELAY = 0.5e-9
 PERIODS = {"fast": 2, "recycle": 4, "read": 2}
 # the sequencer refreshes the pump once in this many clock periods (rtl/eupcram_ctrl.sv)
@@ -176,15 +176,11 @@ def current():
     return ops
 
 
-CHARGE_IDLE_PERIODS = 200
-
-
 def charge():
     """Four fast writes that leave every cell opposite to its first recycling
     write, eight recycling writes of alternating data over the bit's four
-    columns, eight reads, two more recycling writes, four fast writes as the
-    reference, then one recycling write after a long idle. Every write flips
-    its cell, as the reference writes do."""
+    columns, eight reads, two more recycling writes, and four fast writes as the
+    reference. Every write flips its cell, as the reference writes do."""
     def word(bit):
         return 0xF if bit else 0x0
     start = [Op("fast", a, word(d)) for a, d in zip([0, 1, 2, 3], [1, 0, 1, 0])]
@@ -192,9 +188,7 @@ def charge():
     reads = [Op("read", a) for a in [0, 1, 2, 3, 0, 1, 2, 3]]
     after = [Op("recycle", 0, word(0)), Op("recycle", 1, word(1))]
     reference = [Op("fast", 2, word(0)), Op("fast", 3, word(1)), Op("fast", 2, word(1)), Op("fast", 3, word(0))]
-    idle = [Op("idle", periods=CHARGE_IDLE_PERIODS)]
-    cold = [Op("recycle", 0, word(1))]
-    return start + burst + reads + after + reference + idle + cold
+    return start + burst + reads + after + reference
 
 
 # Data of the all-words runs. The low nibble of the address, the high one and their
@@ -215,6 +209,113 @@ def all_words(data):
     return [Op("fast", addr, data(addr)) for addr in words] + [Op("read", addr) for addr in words]
 
 
+# bit slice alone: the sequencer's phases, driven straight onto the slice
+
+# phase of each half period, and the slice controls that it sets
+HALVES = {
+    "recycle": ["gap", "share", "gap", "write", "gap", "recycle", "gap", "precharge"],
+    "fast": ["gap", "write", "gap", "precharge"],
+    "warm": ["gap", "share", "gap", "precharge"],
+}
+PHASE_LEVELS = {
+    "gap": {"pre_n": 1, "col_en": 1},
+    "share": {"pre_n": 1, "col_en": 1, "share": 1},
+    "write": {"pre_n": 1, "col_en": 1, "wl": 1, "wen": 1},
+    "recycle": {"pre_n": 1, "col_en": 1, "recycle": 1},
+    "precharge": {},
+}
+SLICE_CONTROLS = ["rst_n", "pre_n", "wen", "share", "recycle", "clear", "d"] + [f"sel{c}" for c in range(4)] + \
+    [f"sel_n{c}" for c in range(4)] + [f"wl{c}" for c in range(4)]
+# the phase lines lag the clock edge by the sequencer's clock gates, the word line by the
+# row decoder as well (typical corner of the macro netlist)
+PHASE_DELAY = 0.25e-9
+WORD_LINE_DELAY = 0.6e-9
+SLICE_WARM_UP = FIRST_EDGE + 2 * PERIOD
+# shares of the cleared pump with a precharged column after reset (rtl/eupcram_ctrl.sv)
+WARM_UP_SHARES = 2
+
+
+def slice_levels(kind, half, addr, data):
+    """Slice controls during one half period of an operation; idle precharges."""
+    phase = HALVES[kind][half] if kind in HALVES else "precharge"
+    levels = PHASE_LEVELS[phase]
+    column = addr % 4
+    out = {"pre_n": levels.get("pre_n", 0), "wen": levels.get("wen", 0), "share": levels.get("share", 0),
+           "recycle": levels.get("recycle", 0), "clear": 0, "rst_n": 1, "d": data & 1}
+    for c in range(4):
+        selected = levels.get("col_en", 0) and c == column
+        out[f"sel{c}"] = int(selected)
+        out[f"sel_n{c}"] = int(not selected)
+        out[f"wl{c}"] = int(bool(levels.get("wl", 0)) and c == column)
+    return out
+
+
+def slice_waves(ops):
+    """Piecewise-linear points of every slice control: reset with the pump cleared,
+    the warm-up share at the first edge after SLICE_WARM_UP, then the operations from
+    FIRST_REQUEST. d takes the next write's data in the last low half of the
+    operation before it, where the data latch is open."""
+    halves = []
+    halves.append((0.0, {name: 0 for name in SLICE_CONTROLS} | {"clear": 1} |
+                   {f"sel_n{c}": 1 for c in range(4)}))
+    halves.append((RESET_RELEASE, slice_levels("idle", 0, 0, 0)))
+    for share in range(WARM_UP_SHARES):
+        for half in range(len(HALVES["warm"])):
+            start = SLICE_WARM_UP + (share * len(HALVES["warm"]) + half) * PERIOD / 2
+            halves.append((start, slice_levels("warm", half, 0, 0)))
+    slots = timeline(ops)
+    held = []
+    data = 0
+    for slot in slots:
+        if slot.op.is_write:
+            data = slot.op.data
+        held.append(data)
+    for index, slot in enumerate(slots):
+        following = held[index + 1] if index + 1 < len(slots) else held[index]
+        for half in range(2 * slot.op.span()):
+            last = half == 2 * slot.op.span() - 1
+            levels = slice_levels(slot.op.kind, half, slot.op.addr, following if last else held[index])
+            halves.append((slot.edge + half * PERIOD / 2, levels))
+    changes = {name: [(0.0, halves[0][1][name])] for name in SLICE_CONTROLS}
+    state = dict(halves[0][1])
+    for start, levels in halves[1:]:
+        for name in SLICE_CONTROLS:
+            if levels[name] == state[name]:
+                continue
+            delay = PHASE_DELAY
+            if name.startswith("wl"):
+                delay += WORD_LINE_DELAY
+            if name == "d":
+                delay = INPUT_DELAY
+            changes[name].append((start + delay - EDGE / 2, state[name]))
+            changes[name].append((start + delay + EDGE / 2, levels[name]))
+            state[name] = levels[name]
+    return changes
+
+
+def slice_traffic():
+    """The charge traffic of one bit without its reads: four fast writes that leave
+    every cell opposite to its first recycling write, ten recycling writes of
+    alternating data over the four columns, and four fast writes as the reference."""
+    def word(bit):
+        return 0xF if bit else 0x0
+    start = [Op("fast", a, word(d)) for a, d in zip([0, 1, 2, 3], [1, 0, 1, 0])]
+    burst = [Op("recycle", a, word(d)) for a, d in zip([0, 1, 2, 3, 1, 0, 3, 2, 0, 1],
+                                                      [0, 1, 0, 1, 0, 1, 0, 1, 1, 0])]
+    reference = [Op("fast", 2, word(0)), Op("fast", 3, word(1)), Op("fast", 2, word(1)), Op("fast", 3, word(0))]
+    return start + burst + reference
+
+
+def slice_stimulus(ops, stop):
+    out = ["* generated by benches/post/schedule.py, do not edit"]
+    waves = slice_waves(ops)
+    for name in SLICE_CONTROLS:
+        out.append(f"vsrc_{name} src_{name} 0 pwl(")
+        out.append(pwl(waves[name]) + ")")
+    out.append(f".tran 0.1n {stop * 1e9:.1f}n")
+    return "\n".join(out) + "\n"
+
+
 BENCHES = {
     "charge": charge,
     "pattern_fast": lambda: pattern("fast"),
@@ -231,6 +332,8 @@ def stimulus_files():
         ops = make()
         files[f"{name}.inc"] = stimulus(ops, stop_time(ops))
     files["standby.inc"] = stimulus([], STANDBY_STOP, clock_edges=STANDBY_EDGES)
+    ops = slice_traffic()
+    files["slice.inc"] = slice_stimulus(ops, stop_time(ops))
     return files
 
 
