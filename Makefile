@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 CELL_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CTRL_NETLIST := build/ctrl/eupcram_ctrl.spice
 
-.PHONY: all setup cells ctrl stimulus test demo signoff clean
+.PHONY: all setup cells ctrl stimulus test demo signoff crossings mismatch clean
 
 all: cells ctrl
 
@@ -44,6 +44,29 @@ demo: setup all
 
 signoff: setup all
 	signoff run signoff/eupcram.toml
+
+# Each bench's crossing runs go to a folder of their own, so one block can be run
+# again (make crossings BENCHES="pump_levels sense") without losing the others.
+CROSSING_CORNERS ?= ss_hot,ff_hot_low,ff_cold,tt_rc_high,tt_rc_low
+BENCHES ?= snm write_trip pump_levels sense pump_idle ctrl_smoke pattern_fast
+JOBS ?= 3
+
+crossings: setup all
+	@mkdir -p build/crossings
+	@status=0; for bench in $(BENCHES); do \
+	    echo "signoff sim -j $(JOBS) crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0"; \
+	    signoff sim -j $(JOBS) crossings/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	        --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || status=1; \
+	    cat build/crossings/$$bench.log; \
+	done; exit $$status
+
+# 30 fixed-seed samples of the write trip at ss and of the pump levels at tt
+mismatch: setup all
+	@mkdir -p build/mismatch
+	signoff sim -j $(JOBS) signoff/eupcram.toml write_trip --corner ss --samples 30 --out build/mismatch/write_trip
+	signoff sim -j $(JOBS) signoff/eupcram.toml pump_levels --corner tt --samples 30 --out build/mismatch/pump_levels
+	$(PYTHON) tools/sample_stats.py build/mismatch/write_trip/spec/write_trip ss trip_mv:low
+	$(PYTHON) tools/sample_stats.py build/mismatch/pump_levels/spec/pump_levels tt share_6:high return_6:low
 
 clean:
 	rm -rf build spec
