@@ -148,6 +148,13 @@ each, so no row uses them and CI leaves them out:
 Their last run, on the design with the pump refresh, gave 0 errors of 256 bits
 in each, with the highest unselected word line at 3.6 mV (schematic).
 
+The crossings of the ranges that the sign-off corners leave out (ss hot, ff at
+1.62 V and 125 C, ff cold, and tt with high and with low passives) run outside
+CI with `make crossings`, and the mismatch records of the write trip and the
+pump levels with `make mismatch`. Their commands and last results are in the
+corner crossings reference. On the design with the pump refresh every block
+worked at every crossing and every limit held (schematic).
+
 ## Layout of the sources
 
 | Folder | Content |
@@ -158,5 +165,6 @@ in each, with the highest unselected word line at 3.6 mV (schematic).
 | `synth/` | Yosys script and the converter to a SPICE netlist with the kit's cells |
 | `benches/` | ngspice decks, their stimulus and their measurement scripts (`benches/post/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the configuration of the corner crossings, outside CI |
 | `tests/` | tests of the measurement scripts, cases and planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and corner crossings |
