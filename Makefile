@@ -7,10 +7,12 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 SCHEMATICS := $(wildcard xschem/*.sch)
 CELL_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CTRL_NETLIST := build/ctrl/eupcram_ctrl.spice
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_LEAVES := precharge colmux senseamp writedriver pump
 
-.PHONY: all setup cells ctrl stimulus test demo signoff clean
+.PHONY: all setup cells ctrl layout stimulus test demo signoff clean
 
-all: cells ctrl
+all: cells ctrl layout
 
 cells: $(CELL_NETLISTS)
 
@@ -26,6 +28,18 @@ $(CTRL_NETLIST): rtl/eupcram_ctrl.sv synth/synth.tcl synth/spice_netlist.py
 	@mkdir -p $(dir $@)
 	TMPDIR=/tmp yosys -q -c synth/synth.tcl
 	$(PYTHON) synth/spice_netlist.py build/ctrl/eupcram_ctrl.v $(HD_SPICE) $@
+
+layout: build/layout/bitslice.mag
+
+# the leaves share the generated device cells, so they are drawn in turn
+build/layout/bitslice.mag: layout/bitslice.tcl layout/common.tcl $(LAYOUT_LEAVES:%=layout/%.tcl)
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT_LEAVES) bitslice; do \
+		echo "magic layout/$$cell.tcl"; \
+		$(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 \
+			|| { grep "^$$cell:" build/layout/$$cell.log >&2; exit 1; }; \
+	done
+	@grep "^bitslice:" build/layout/bitslice.log
 
 setup:
 	bash tools/setup.sh

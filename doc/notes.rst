@@ -179,3 +179,58 @@ with the finer step the divider counts right at every corner run. The bench
 keeps the 0.2 ns bound (the macro benches run at 0.1 ns). A run with a
 tighter charge tolerance and the 1 ns bound also gave 515 at tt, but took
 longer than the 0.2 ns one.
+
+Pump capacitors too close to other metal3
+-----------------------------------------
+
+The first drawn pump placed C1 and C2 0.6 um apart and took each top plate
+to metal3 through a via 0.45 um above the bottom plates. The kit's deck
+reported capm.2b (bottom plates closer than 1.2 um) and capm.2b_a (a bottom
+plate closer than 1.2 um to other metal3), and Magic's full rules reported
+capm.11 (a capacitor closer than 1.34 um to unrelated metal3). The plates are
+now 1.2 um apart side by side and 1.4 um above C3. Every connection near the
+capacitors runs on metal4 from the plates or the bottom-plate vias up to a
+transfer level 1.5 um above the plates, where it drops to metal3. d and q pass
+the capacitors on metal4 for the same reason.
+
+Via pads of one net too close on a track
+----------------------------------------
+
+Where both diffusions of a device go to the same track (the shorted dummies,
+for example), the two via pads were 0.12 um apart, and two body stubs of
+neighbouring devices put via cuts 0.15 um apart. The deck reported m1.2 and
+via.2. Stubs that meet a track less than 0.5 um apart now share one metal1
+bar, with a via only where it is 0.34 um or more from the last one.
+
+Lone spine pads below the metal3 area
+-------------------------------------
+
+A leaf whose net meets a spine on one track only left a 0.34 um square of
+metal3 there, which failed met3.6 (0.24 um2) when the leaf was checked on its
+own. The leaves draw each spine pad 0.74 um tall and join their own taps of a
+spine, so every leaf passes DRC and LVS by itself as well as in the slice.
+
+Leaves placed 13.79 um too high
+-------------------------------
+
+The slice top first placed every leaf one leaf height off, because Magic
+reads the FIXED_BBOX property in lambda (10 nm), while the scripts had written
+it on the 5 nm internal grid, so the frame that getcell aligned was twice the
+leaf. The property is now written in lambda. Magic also reloads an existing
+.mag file of the same name before a script paints into it, so each script
+deletes its own cell first.
+
+Data lines heavier than the estimate
+------------------------------------
+
+The extracted slice gives 29.4 fF of wiring on dl and 29.7 fF on dlb, against
+the 8 fF that the schematic assumed. About 10 fF of each is in the column mux
+(a 15 um track and the pass gates' stubs, with about 1 fF of coupling to each
+bit line), and most of the rest is the metal3 spine that joins the leaves over
+about 80 um. Putting the pump's charge switches above its select logic
+shortened the spines and gave 26.7 fF, but lengthened the capacitor wiring,
+which added 4.2 fF on the pump output, 2.5 fF on cap1 and 1.5 fF on cap2.
+The switches stay next to the capacitors, because parasitics on the pump
+nodes cost charge in both phases. The larger data-line load lowers the
+pump's capacitance ratio, so the slice bench must show whether the ratio
+stays within 0.8 at every corner.

@@ -5,8 +5,4 @@ xpump dl dlb d share recycle clear vdd vss pump
 xwrite dl dlb d wen vdd vss writedriver
 xsense dl dlb sae rst_n q vdd vss senseamp
 xpre dl dlb pre_n vpre precharge
-
-* data-line wire loads, estimates until layout
-cdl dl vss 8f
-cdlb dlb vss 8f
 .ends

@@ -16,7 +16,7 @@ for tool in make patch; do
 done
 
 # yosys must carry read_slang, and signoff is the machine's own sign-off command
-for tool in yosys signoff; do
+for tool in yosys signoff magic; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed on this machine" >&2; exit 1; }
 done
 yosys -p 'help read_slang' >/dev/null 2>&1 || { echo "setup: yosys has no read_slang" >&2; exit 1; }
