@@ -5,8 +5,4 @@ xwrite dl dlb steer d wen vdd vss writedriver
 xpump steer share recycle clear vss pump
 xsense dl dlb sae rst_n q vdd vss senseamp
 xpre dl dlb pre_n vpre precharge
-
-* data-line wire loads, estimates until layout
-cdl dl vss 8f
-cdlb dlb vss 8f
 .ends
