@@ -145,3 +145,138 @@ Second review
      - benches ``all_words_low``, ``all_words_low_n``, ``all_words_high`` and
        ``all_words_high_n`` (``signoff sim``, tt, schematic); the eight-word
        pattern runs stay in CI
+
+Review of the landed macro
+--------------------------
+
+The macro as first landed was read as netlists and waveforms of the charge
+bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - charge.ratio at tt is 0.753 on the schematic against 0.7 extracted.
+       The high data line droops 0.25 to 0.30 V while the cell flips, in both
+       write modes (about 14 % of a fast write), and switch injection steps the
+       low line by 30 to 50 mV.
+     - high
+     - The pump is steered through the write driver, which also removes 2 fC
+       that the old stack's floating node took from the high line. C1 and C2
+       grow to 8 um square with two warm-up shares, and the hold capacitor
+       shrinks to 2 um square. 0.682 at tt on the schematic. The flip charge
+       itself remains (design notes, charge ratio above the typical limit).
+     - charge bench at tt; slice bench on the extracted slice
+   * - 15
+     - A 20 ps move of the precharge edge moved the ratio by 0.013.
+     - medium
+     - Found: the default step bound of 0.1 ns, with trapezoidal ringing at
+       the switch edges. The charge benches run with a charge tolerance of
+       1e-16, which agrees with 10 ps references within 0.0005 and moves 0.002
+       with the same shift.
+     - measurement tests of the charge script (lines settled at window ends,
+       no charge in a column that no write opens); ten slice runs with the
+       step, the method and the edge varied (design notes)
+   * - 16
+     - total_ratio 1.34: with its drive a recycling write costs more than a
+       fast write, and the pump's control-line drivers are not counted.
+     - medium (stretch row)
+     - The pump keeps no select logic. The share, recycle and clear lines are
+       metered into the bit with a quarter of each wire, and each refresh is
+       spread over the recycling writes of its interval. The drive is printed
+       by part (``drive_slice_fc``, ``drive_share_fc``, ``drive_recycle_fc``,
+       ``refresh_per_write_fc``). The share and recycle switches are cut to
+       0.84 and 0.64 um, and the stretch row stays printed as unmet.
+     - charge bench ``total_ratio`` at tt
+   * - 17
+     - CI at its budget, set by the charge bench at sf.
+     - medium
+     - The charge traffic loses its 1 us idle, which ``pump_idle`` covers.
+     - CI log
+   * - 18
+     - The bit-slice supply current alternates sign from step to step.
+     - low
+     - Gear integration removes the ringing but with the default step moves the
+       worst write by 0.016, so it is not kept. The tight charge tolerance
+       leaves the figures within 0.0005 of 10 ps runs of either method.
+     - one run each of trapezoidal and gear at 10 ps, 25 ps, 50 ps and the
+       default step (design notes)
+   * - 19
+     - The xschem leaves are device grids joined by net labels.
+     - low
+     - Not done yet.
+     - pending
+
+Review of the pump steering
+---------------------------
+
+The changed plan for the pump steering, the pump size and the two-share
+warm-up was reviewed before it was built, by reading and hand calculation
+and by small decks of the plan's devices with lumped data lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The plan's total ratio of 0.75 leaves out the share and recycle lines,
+       which now drive every pump switch. Their gates take about 10.8 fC a
+       write, so the total is about 0.92.
+     - medium (stretch row)
+     - The lines are metered into the bit; the switches are narrowed where the
+       share still settles in 0.25 ns at ss. The figure is printed with them.
+     - charge and slice benches, ``drive_share_fc`` and ``drive_recycle_fc``
+   * - 21
+     - The plan names no data-line precharge, so a read after a fast write
+       would start from a data line at 0 V.
+     - medium
+     - None needed: the slice has a data-line precharge and equaliser, on in
+       every precharge half, which the plan left unsaid.
+     - pattern benches at every corner
+   * - 22
+     - cap2 is the most negative pump node when share opens, about -0.18 V at
+       ff with 30 ps edges and a 2 um hold capacitor.
+     - low
+     - The pump node extremes include cap2 and are printed at every corner.
+     - charge and slice benches, ``pump_min_v``
+   * - 23
+     - The refresh clears the capacitors, and leakage over 512 periods does not
+       need it; each refresh discards about 87 fC a bit.
+     - low
+     - None. A refresh share without the clear would, repeated through a long
+       idle, raise the capacitors toward vdd and the stack toward 2 vdd. The
+       clear happens only at reset and once in 512 periods. Its cost is counted
+       in ``total_ratio``.
+     - charge bench ``refresh_fc`` and ``refresh_per_write_fc``
+   * - 24
+     - The figures were measured with a cell pull-down of 0.64 um, which the
+       plan does not list.
+     - low
+     - The cell stays as it was; the figures were measured again with it.
+     - charge, snm, write_trip and read benches
+   * - 25
+     - Refresh against requests is not stated: a refresh due inside an
+       operation, and a request on the edge a refresh starts.
+     - low
+     - The refresh waits for the operation in progress, and ready is low from
+       the period in which it is due, so no request is accepted as it starts.
+     - ``ctrl_refresh`` rows ``refresh_schedule`` and ``refresh_interval``;
+       the sequencer bench with its case of a request in the refresh period
+       (pending)
+
+Found sound in that review: the pump equations (a = 7 gives a steady ratio of
+0.641 and 0.580 for the first write after two shares), the topology of the
+parallel share and series return, the settling at ss, the node range below
+vdd + 0.2 V, steer during reads, a data change between writes, a mode change
+between writes and a reset in the middle of an operation.

@@ -122,13 +122,120 @@ Attempts, each at tt on the schematic:
      - 0.727
      - every write flips, as the reference writes do
 
-The row stays on the pending list. The droop of the unselected line is the
-largest term, and the next attempt is to shorten the time in which a flipping
-cell discharges it. The pump refresh (below) added three flip-flop clock pins
-and a gate to the sequencer; in the CI run after it the precharge ends about
-20 ps later, every write's charge moved by up to 1 %, and the worst write at tt
-went from 0.740 to 0.753 (steady 0.727 to 0.744) with no change in the bit
-slice. The cause of that sensitivity is not found yet.
+The droop of the unselected line is the largest term. It is the charge that
+the flipping cell takes from its high bit line: the access device charges the
+rising storage node from the line, and the line feeds the still-on pull-down
+until the falling node turns it off. A bit slice bench (``slice``: the slice
+with its four columns, driven with the sequencer's phases through kit
+buffers) reproduces the macro's figure (0.738 against 0.753), runs in about a
+minute, and carries the next attempts, each at tt on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst ratio
+     - Steady ratio
+     - Note
+   * - old pump, slice bench
+     - 0.738
+     - 0.724
+     - the select logic draws 32 to 43 fC of the slice supply a write
+   * - pump steered through the write driver (below)
+     - 0.706
+     - 0.698
+     - the write driver's floating stack node no longer takes 2 fC from the
+       high line when wen rises
+   * - and C1, C2 8 um square
+     - 0.752
+     - 0.695
+     - one warm-up share leaves the larger pump cold
+   * - and two warm-up shares
+     - 0.693
+     - 0.689
+     - first write 0.652
+   * - and C1, C2 10 um square, three warm-up shares
+     - 0.693
+     - 0.687
+     - the share level falls as a grows, so the return gains little
+   * - 8 um, two shares, hold capacitor 2 um square
+     - 0.686
+     - 0.684
+     - with the tight charge tolerance of the next entry; cap2 reaches
+       -0.13 V at tt
+   * - and cell pull-down 0.64 um
+     - 0.681
+     - 0.678
+     - not kept, because it lowers the read current where read access has
+       0.5 ns of margin
+   * - cell pull-up 0.84 um wide, or 0.35 um long
+     - 0.720, 0.703
+     - 0.716, 0.699
+     - a stronger pull-up slows the falling node, so the crowbar lasts longer
+
+The design keeps the steered pump with C1 and C2 8 um square, a 2 um hold
+capacitor and two warm-up shares, with the cell unchanged. The charge bench
+then gives 0.682 at tt (steady 0.681, first write 0.635) on the schematic
+with the 8 fF data-line estimates. The 0.66 that would leave 0.04 for the
+drawn wiring is not reached. What remains above the pump's own 1 - r is the
+flip charge of the high line, about 0.15 V on 37 fF (5.5 fC, 8 % of a fast
+write) in both modes, and the injection of the share and recycle switches,
+which moves out and cap2 by 50 to 90 mV when they open.
+
+Pump steering through the write driver
+--------------------------------------
+
+The pump had its own select logic, a NOR of share and recycle and a pair of
+gates that chose dl or dlb from d, which drew 32 to 43 fC of the slice supply
+in every recycling write, against 64 fC for a fast write's lines, so the total
+with the drive was 1.35 times a fast write. The write driver now joins the
+line that a write pulls low to one node, steer, through two data-selected
+NMOS devices, and grounds steer through a third device gated by wen. The pump
+shares and returns through steer with switches driven straight by the share
+and recycle lines and keeps no logic and no vdd. The floating middle node of
+the old stack on the unselected side, which took about 2 fC from the high
+line when wen rose, is gone as well. The change was reviewed before it was
+built (design review, review of the pump steering).
+
+Charge figures that moved with the time step
+--------------------------------------------
+
+A 20 ps shift of the precharge edges moved the charge ratio by 0.013 in the
+macro and by 0.005 to 0.007 in the slice bench (first write 0.015). The lines
+settle well inside their windows, and a column that no write opens draws no
+charge, so neither an unsettled line nor a window that meters part of
+another write is the cause. The default step bound of 0.1 ns is: the
+trapezoidal rule rings at the switch edges (the slice supply current
+alternates sign from step to step), and the charge integrated over a
+window depends on where the steps fall. With a 10 ps bound, trapezoidal
+and gear integration agree within 0.0014 and the 20 ps shift moves the ratio
+by less than 0.0001. Gear with the default bound moved the worst write from
+0.706 to 0.722, so it is no fix by itself. A charge tolerance of 1e-16
+(``.options chgtol=1e-16``) gives 0.7080 against 0.7076 for the 10 ps
+references, at about twice the time of the default run and a third of the
+10 ps one, and the 20 ps shift then moves it by 0.002. The slice and charge
+benches use it. A tolerance of 1e-15 is only 10 % faster and 0.004 off.
+
+The charge measurement checks this from now on: every line must be within
+5 mV of vdd at both ends of each window, and a column that no write opens
+may draw at most 0.5 fC in a window beyond its median in windows of the same
+kind. The median is needed because the columns leak at the hot corners (70
+to 140 nA a column at fs and ff), which precharge replaces, and more so in
+the short fast-write windows, whose precharge half is a larger share. That
+leakage is real bit-line charge, and a recycling write's window holds twice
+as much of it as a fast write's, so the ratio at ff and fs is 0.02 to 0.04
+higher than at the cold corners.
+
+Input latches open between the two warm-up shares
+-------------------------------------------------
+
+With two warm-up shares, the sequencer is idle for one period between them,
+and the input latches open in its low half. The sequencer schedule check of
+``ctrl_smoke`` first expected the address and data of the warm-up to stay at
+zero, as after one share, and counted 20 errors after the mid-write reset,
+where the inputs still held the cut write's word. The latched word is
+harmless (ready is low, and the second share may use either precharged line),
+so the check now leaves address and data unchecked from that low half on.
 
 Pump drained by leakage during a long idle
 ------------------------------------------
@@ -142,16 +249,16 @@ draws 1.048 and 1.105 times the charge of the write of the same data before
 it. The macro's steady ratio of 0.758 at ff times 1.105 gives about 0.84 for
 a write after 1 ms of idle, over the 0.8 limit; that is an estimate, as no
 macro run idles that long. After 1 us the loss does not
-show (the charge bench's ``cold_ratio``), which is why the traffic of the
-charge bench did not find it.
+show (the charge bench's ``cold_ratio`` of that time), which is why the
+traffic of the charge bench did not find it.
 
 The fix is a refresh in the sequencer: a ripple divider counts 512 clock
-periods (2.6 us at 200 MHz), and the sequencer then clears the pump and shares
-it once more with a precharged column, as after reset. A first version waited
+periods (2.6 us at 200 MHz), and the sequencer then clears the pump and warms
+it with a precharged column, as after reset. A first version waited
 for an idle period with no request, so back-to-back reads could hold the
 refresh off for ever; now ``ready`` falls as soon as the refresh is due, the
 refresh starts in the next idle period, and ``ready`` is low for three
-periods in all. The interval is longer than every macro bench, so none of
+periods in all (five since the warm-up shares twice). The interval is longer than every macro bench, so none of
 them meets a refresh; the ``ctrl_refresh`` bench runs the sequencer alone
 over one interval. After one whole interval and the longest wait, 2.6 us, a
 write costs at most 0.9998 of the one before it at every corner

@@ -14,10 +14,10 @@ RECYCLE_LINE = 2e-15
 REFRESH_SHARE = 4 / 512
 
 
-def synthetic_charge(ratios, gap_cut=0.0, setting=1.0):
+def synthetic_charge(ratios, gap_cut=0.0, setting=1.0, ops=None):
     """Each write draws its precharge charge in its last half period: fast writes
     the reference, recycling write k that times ratios[k] (0.65 by default)."""
-    ops = schedule.charge()
+    ops = ops or schedule.charge()
     slots = schedule.timeline(ops)
     t = np.arange(0, slots[-1].end + 2e-9, 20e-12)
     table = {"time": t}
@@ -95,6 +95,7 @@ def test_steady_ratio_and_levels():
     assert figures["refresh_clear_fc"] == pytest.approx(6.0, rel=0.02)
     assert figures["settle_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["idle_column_fc"] == pytest.approx(0.0, abs=0.01)
+    assert figures["column_leakage_na"] == pytest.approx(0.0, abs=0.01)
     assert figures["share_level"] == pytest.approx(0.31, abs=0.005)
     assert figures["return_level"] == pytest.approx(0.33, abs=0.005)
     assert figures["pump_min_v"] == pytest.approx(-0.05)
@@ -141,6 +142,16 @@ def test_idle_column_charge_fails():
     table["i(vvpre_c3)"][(t >= slot.edge + 1e-9) & (t < slot.edge + 2e-9)] = -1e-15 / 1e-9
     with pytest.raises(waves.MeasureError):
         measure(table)
+
+
+def test_steady_column_leakage_is_not_an_excess():
+    table = synthetic_charge({})
+    # 100 nA into every column all the time, as at the hot corner
+    for column in range(4):
+        table[f"i(vvpre_c{column})"] = table[f"i(vvpre_c{column})"] - 100e-9
+    figures = measure(table)
+    assert figures["column_leakage_na"] == pytest.approx(100.0, rel=0.01)
+    assert figures["idle_column_fc"] == pytest.approx(0.0, abs=0.02)
 
 
 def test_small_idle_column_charge_is_printed():

@@ -17,7 +17,8 @@ SETTLE = 0.1e-9
 PUMP_LINES = (("vmeter_share", "share"), ("vmeter_recycle", "recycle"))
 CLEAR_LINE = ("vmeter_clear", "clear")
 EDGE_GUARD = 0.2e-9
-# a settled window: lines within 5 mV of vdd at its ends, 0.5 fC at most in an idle column
+# a settled window: lines within 5 mV of vdd at its ends, and 0.5 fC at most drawn by a
+# column that no write opens, beyond its median in writes of the same kind
 SETTLED_V = 5e-3
 IDLE_COLUMN_Q = 0.5e-15
 
@@ -59,22 +60,37 @@ def write_charges(table, slot):
 
 
 def balance(table, ops, vdd):
-    """Largest distance of a line from the precharge level at a window's ends, and
-    largest charge that a column left alone by a write draws in its window. Both
-    must be near zero, or a window meters part of its neighbour's precharge."""
+    """Largest distance of a line from the precharge level at a window's ends, the
+    mean leakage of a column that a write leaves alone, and the largest charge
+    that such a column draws in one window beyond its median in windows of the
+    same kind. The distance and
+    the excess must be near zero, or a window meters part of its neighbour's
+    precharge."""
     t = waves.column(table, "time")
     names = [f"{side}_{c}" for c in range(COLUMNS) for side in ("bl", "br")] + ["xslice.dl", "xslice.dlb"]
     lines = [waves.column(table, name) for name in names]
     slots = schedule.timeline(ops)
     ends = [slot.edge for slot in slots] + [slots[-1].end]
     settle = max(abs(waves.value_at(t, line, when) - vdd) for line in lines for when in ends)
-    idle = max(abs(supply_charge(table, f"vvpre_c{c}", slot.edge, slot.end))
-               for slot in slots if slot.op.is_write for c in range(COLUMNS) if c != slot.op.addr % COLUMNS)
+    # each column leaks at its own rate, set by the words its cells hold, and at a
+    # rate of its own in each kind of write, whose precharge takes another share of it
+    excess = 0.0
+    rates = []
+    for c in range(COLUMNS):
+        for kind in ("fast", "recycle"):
+            idle = [supply_charge(table, f"vvpre_c{c}", slot.edge, slot.end) for slot in slots
+                    if slot.op.kind == kind and slot.op.addr % COLUMNS != c]
+            if not idle:
+                continue
+            typical = float(np.median(idle))
+            rates.append(typical / (schedule.PERIODS[kind] * schedule.PERIOD))
+            excess = max([excess] + [abs(charge - typical) for charge in idle])
+    leakage = float(np.mean(rates))
     if settle > SETTLED_V:
         raise waves.MeasureError(f"a line is {settle * 1e3:.1f} mV off the precharge level at a window's end")
-    if idle > IDLE_COLUMN_Q:
-        raise waves.MeasureError(f"a column that no write opens draws {idle * 1e15:.2f} fC in a window")
-    return settle, idle
+    if excess > IDLE_COLUMN_Q:
+        raise waves.MeasureError(f"a column that no write opens draws {excess * 1e15:.2f} fC beyond its leakage in a window")
+    return settle, leakage, excess
 
 
 def low_line(slot):
@@ -152,7 +168,7 @@ def write_figures(table, ops, vdd, overhead=0.0):
     unselected = [sum(q for c, q in enumerate(charges[id(slot)][0]) if c != slot.op.addr % COLUMNS)
                   for slot in recycling]
     share, returned = levels(table, steady[-1], vdd)
-    settle, idle = balance(table, ops, vdd)
+    settle, leakage, idle = balance(table, ops, vdd)
     t = waves.column(table, "time")
     after_reset = t > schedule.FIRST_REQUEST - schedule.PERIOD
     nodes = [waves.column(table, name)[after_reset] for name in PUMP_NODES]
@@ -174,6 +190,7 @@ def write_figures(table, ops, vdd, overhead=0.0):
         "unselected_fc": max(unselected) * 1e15,
         "settle_mv": settle * 1e3,
         "idle_column_fc": idle * 1e15,
+        "column_leakage_na": leakage * 1e9,
     }
 
 

@@ -16,9 +16,9 @@ def mim_ff(width, length):
     return 2.0 * width * length + 0.38 * (width + length)
 
 
-# C1 and C2 are 6.2 um square, the hold capacitor C3 on out is 3 um square (xschem/pump.sch)
-PUMP_FF = 2 * mim_ff(6.2, 6.2)
-HOLD_FF = mim_ff(3.0, 3.0)
+# C1 and C2 are 8 um square, the hold capacitor C3 on out is 2 um square (xschem/pump.sch)
+PUMP_FF = 2 * mim_ff(8.0, 8.0)
+HOLD_FF = mim_ff(2.0, 2.0)
 
 
 def pulses(t, y, level):

@@ -98,7 +98,7 @@ Everything not met or not built is listed in `signoff/pending`.
 | addr[5:0] | in | addr[5:2] row, addr[1:0] column |
 | din[3:0] | in | write data |
 | dout[3:0] | out | read data, held until the next read |
-| ready | out | 1 when the next rising edge accepts req; low during an operation and for three periods of each pump refresh |
+| ready | out | 1 when the next rising edge accepts req; low during an operation and for five periods of each pump refresh |
 | vdd | supply | periphery and array |
 | vpre | supply | bit-line and data-line precharge, tied to vdd |
 | vddl | supply | sequencer logic, tied to vdd |
@@ -109,10 +109,10 @@ is high, with a setup time of 1 ns before the capturing edge. A request while
 ready is low is ignored.
 
 Leakage drains the pump while no recycling write runs, so once in 512 clock
-periods (2.6 us at 200 MHz) the sequencer clears the pump and shares it with a
-precharged column, as after reset. ready falls as soon as a refresh is due,
-also in the last period of an operation, and stays low for three periods, so a
-stream of requests cannot hold the refresh off. The refresh counts clock
+periods (2.6 us at 200 MHz) the sequencer clears the pump and shares it twice
+with a precharged column, as after reset. ready falls as soon as a refresh is
+due, also in the last period of an operation, and stays low for five periods,
+so a stream of requests cannot hold the refresh off. The refresh counts clock
 periods: after the clock has been stopped for more than 20 us, pulse rst_n
 for at least one clock period before the next recycling write. Reset clears
 and warms the pump again and leaves the stored words as they are. (At ff,
