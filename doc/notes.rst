@@ -233,4 +233,18 @@ which added 4.2 fF on the pump output, 2.5 fF on cap1 and 1.5 fF on cap2.
 The switches stay next to the capacitors, because parasitics on the pump
 nodes cost charge in both phases. The larger data-line load lowers the
 pump's capacitance ratio, so the slice bench must show whether the ratio
-stays within 0.8 at every corner.
+stays within 0.8 at every corner. Since the pump lost its select logic, the
+data lines end at the write driver, and the redrawn slice gives 23.7 fF on dl
+and 24.1 fF on dlb.
+
+Spine ends too close to the larger capacitors
+---------------------------------------------
+
+The 8 um capacitors made the slice 22 um wide, with the outer edges of C1's
+and C2's bottom plates 0.84 um from the slice edges. The d and q spines end
+0.37 um below the transfer level, and with that level 1.5 um above the plates
+the kit's deck reported capm.2b_a at the outer corners of both plates, where
+the spine ends came within 1.2 um of them. The transfer level is now 1.7 um
+above the plates. C1 and C2 are 0.6 um apart, because their bottom-plate vias
+face each other and capm.2b measures from the MIM area grown by 0.14 um, which
+leaves 3.6 um between the two.

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# the slice is 20 um wide and takes the four columns of its bit on its top
-# edge, so it assumes a bit-cell pitch of 5 um or less
+# the slice takes the four columns of its bit on its top edge, so it assumes
+# a bit-cell pitch of a quarter of its width or less
 
 set leaves {colmux precharge senseamp writedriver pump}
 set renamed {precharge {bl dl br dlb}}

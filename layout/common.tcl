@@ -5,14 +5,18 @@ set ::link_width 0.34
 set ::row_space 0.3
 
 # slice width and spine positions
-set ::width 20.0
+# The pump sets the width: two 8 um capacitors side by side, the d and q
+# lines beside them, and the plate spacing to the next slice. The spines sit
+# between the column links, so they scale with the width.
+set ::width 22.0
 set ::x_d 0.6
-set ::x_vss 5.0
-set ::x_dl 7.5
-set ::x_vdd 10.0
-set ::x_dlb 12.5
-set ::x_vss_right 15.0
-set ::x_q 19.4
+set ::x_vss [expr {$::width / 4}]
+set ::x_dl [expr {$::width * 3 / 8}]
+set ::x_steer [expr {$::width / 2 - 1.25}]
+set ::x_vdd [expr {$::width / 2}]
+set ::x_dlb [expr {$::width * 5 / 8}]
+set ::x_vss_right [expr {$::width * 3 / 4}]
+set ::x_q [expr {$::width - 0.6}]
 
 proc grid {value} {
     return [expr {round($value / $::unit) * $::unit}]

@@ -57,7 +57,7 @@ row up tail [list \
     [list M3b $nfet $input_h $input_l [at $middle $wide_step 3] dlb tail side_b vss] \
     [list M2b $nfet $input_h $input_l [at $middle $wide_step 4] dl tail side_a vss] \
     [list DI2 $nfet $input_h $input_l [at $middle $wide_step 5] vss vss vss vss] \
-    [list M1 $nfet $tail_w $l 17.7 sae tail vss vss]]
+    [list M1 $nfet $tail_w $l [expr {$middle + 7.7}] sae tail vss vss]]
 channel tail {side_a side_b tail vss held held_a cleared cleared_a cleared_b rst q}
 
 # output latch, each nfet facing the pfet that shares its gate
@@ -83,18 +83,18 @@ row up output [list \
     [list M25 $pfet $out_p_w $l [at $middle $step 6] cleared q_a q vdd]]
 channel output {held cleared rst q_a q vdd side_a side_b}
 row down reset [list \
-    [list M10 $pfet $reset_w $l 7.0 sae side_a vdd vdd] \
-    [list M11 $pfet $reset_w $l 13.0 sae vdd side_b vdd]]
+    [list M10 $pfet $reset_w $l [expr {$middle - 3}] sae side_a vdd vdd] \
+    [list M11 $pfet $reset_w $l [expr {$middle + 3}] sae vdd side_b vdd]]
 channel reset {sae}
 
-link out_a 9.1 {top upper pair latch}
-link out_b 10.9 {top upper pair latch}
-link side_a 8.4 {upper tail output}
-link side_b 11.6 {upper tail output}
-link sae 1.3 {top pair reset}
-link held 2.0 {tail latch output}
-link cleared 2.7 {tail latch output}
-link rst 3.4 {tail latch output}
+link out_a [expr {$middle - 0.9}] {top upper pair latch}
+link out_b [expr {$middle + 0.9}] {top upper pair latch}
+link side_a [expr {$middle - 1.6}] {upper tail output}
+link side_b [expr {$middle + 1.6}] {upper tail output}
+link sae [expr {$middle - 8.7}] {top pair reset}
+link held [expr {$middle - 8}] {tail latch output}
+link cleared [expr {$middle - 7.3}] {tail latch output}
+link rst [expr {$middle - 6.6}] {tail latch output}
 
 spine vss $::x_vss {upper pair tail}
 spine vss $::x_vss_right {upper pair tail}

@@ -132,25 +132,43 @@ judges the drawn slice.
 
 | Figure | Value |
 | --- | --- |
-| width | 20.00 um |
-| height | 108.15 um |
-| area | 2163 um2 |
-| bit-cell pitch assumed | 5.0 um or less (four columns over the slice width) |
+| width | 22.00 um |
+| height | 89.34 um |
+| area | 1965.5 um2 |
+| bit-cell pitch assumed | 5.5 um or less (four columns over the slice width) |
 | DRC, kit KLayout deck and Magic full rules | 0 errors |
-| LVS, netgen | match, 89 extracted devices (6 shorted dummies dropped, 6 halves merged) |
-| wiring capacitance of dl and dlb | 29.4 fF and 29.7 fF |
+| LVS, netgen | match, 74 extracted devices (6 shorted dummies dropped, 6 halves merged) |
+
+The slice is 22 um wide because of the pump. The kit's generator draws each
+8 um capacitor on a bottom plate 9.86 um wide (its bottom-plate vias
+included), so the pair alone takes 20.32 um with the 0.6 um between them, and
+the d and q lines and the 1.2 um plate spacing to the next slice's capacitors
+take the rest.
+
+| Net | Wiring capacitance |
+| --- | --- |
+| dl | 23.7 fF |
+| dlb | 24.1 fF |
+| steer | 6.5 fF |
+| pump output (out) | 15.5 fF |
+| cap1 | 12.0 fF |
+| cap2 | 11.0 fF |
 
 The wiring figures are from `signoff extract signoff/bitslice.toml bitslice`
 (extracted layout, capacitance only), summed over every capacitor on the net.
-They are well above the 8 fF estimate that the schematic carried, mostly
-because the data lines run as metal3 spines over about 80 um of the slice.
-The estimates are gone from `spice/bitslice.spice`, since the layout now
-stands for them.
+The data lines are well above the 8 fF estimate that the schematic carried,
+mostly because they run as metal3 spines over about 54 um of the slice, from
+the column mux to the write driver. steer is joined to one data line through
+M1 or M2 of the write driver whenever d is driven, so its wiring adds to that
+line's load in reads as well. Most of the wiring on the pump nodes lies in
+parallel with the capacitors themselves (9.6 fF from cap1 to vss, 6.4 fF from
+cap2 to out and 6.7 fF from out to vss). The estimates are gone from
+`spice/bitslice.spice`, since the layout now stands for them.
 
 The leaves are stacked from the top edge down: column mux (13.79 um), data-line
-precharge (5.78 um), sense amplifier (39.69 um), write driver (12.45 um) and
-pump (36.44 um). The four columns of the bit enter the mux on metal3 at the
-top edge, one column in each 5 um quarter. Control inputs run across the
+precharge (5.78 um), sense amplifier (39.69 um), write driver (8.07 um) and
+pump (22.01 um). The four columns of the bit enter the mux on metal3 at the
+top edge, one column in each 5.5 um quarter. Control inputs run across the
 whole width on metal2, so that slices placed side by side share them, and are
 labelled at the left edge. d and q leave on metal4 at the bottom edge, vdd and
 vss are labelled on their metal3 spines.
@@ -158,10 +176,13 @@ vss are labelled on their metal3 spines.
 Every device has its own guard ring, tied to vss for nfets, to vpre for the
 precharge pfets and to vdd for the other pfets. The sense amplifier's input
 pair and both cross-coupled pairs are each split into two halves of half the
-width, placed A B B A between shorted dummies. C1 and C2 sit side by side,
-mirrored, with C3 under the middle of the pair, and every wire within 1.2 um
-of their bottom plates is on metal4. The write driver's dl and dlb stacks are
-mirror images about the middle of the slice.
+width, placed A B B A between shorted dummies. The write driver's M1 and M2,
+which join dl and dlb to steer, are mirror images about the middle of the
+slice. The data lines end on the write driver's top channel, and steer runs
+from there to the pump's switches on a metal3 spine of its own. C1 and C2 sit
+side by side, mirrored, 0.6 um apart with their bottom-plate vias facing each
+other, and C3 is placed under the middle of the pair. Every wire within 1.2 um
+of their bottom plates is on metal4.
 
 ![bit slice layout](doc/bitslice_layout.png)
 
