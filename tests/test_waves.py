@@ -83,3 +83,13 @@ def test_emit_refuses_nan(capsys):
         waves.emit("ratio", float("nan"))
     waves.emit("ratio", 0.655)
     assert capsys.readouterr().out == "ratio = 0.655\n"
+
+
+def test_extracted_inner_node_is_found_by_its_schematic_name():
+    table = {"xslice.xpump_out": np.array([1.0, 2.0])}
+    assert waves.column(table, "xslice.xpump.out")[1] == 2.0
+
+
+def test_missing_inner_node_fails():
+    with pytest.raises(waves.MeasureError):
+        waves.column({"xslice.xpump_out": np.array([1.0])}, "xslice.xpump.cap1")

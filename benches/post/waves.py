@@ -48,9 +48,16 @@ def load(path):
 
 
 def column(table, name):
-    if name not in table:
+    """A vector by its schematic name. Inside an extracted cell the hierarchy
+    below the cell is flattened (xslice.xpump.out becomes xslice.xpump_out), so
+    that name is tried as well."""
+    if name in table:
+        return table[name]
+    top, _, inner = name.partition(".")
+    flat = f"{top}.{inner.replace('.', '_')}" if inner else name
+    if flat not in table:
         raise MeasureError(f"no vector {name}")
-    return table[name]
+    return table[flat]
 
 
 def crossings(t, y, level, edge):
