@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {tail, resolves within the ss read budget} 60 -60 0 0 0.2 0.2 {}
-T {input pair, long for offset, narrow for data-line load} 460 -60 0 0 0.2 0.2 {}
+T {tail, sized for the drawn wiring of the latch nodes} 60 -60 0 0 0.2 0.2 {}
+T {input pair, long for offset, wide to pull the drawn side nodes} 460 -60 0 0 0.2 0.2 {}
 T {as M2} 860 -60 0 0 0.2 0.2 {}
-T {cross-coupled pair} 1260 -60 0 0 0.2 0.2 {}
+T {cross-coupled pair, twice minimum for 17 fF of drawn wiring on out_a and out_b} 1260 -60 0 0 0.2 0.2 {}
 T {as M4} 60 240 0 0 0.2 0.2 {}
 T {cross-coupled pair} 460 240 0 0 0.2 0.2 {}
 T {as M6} 860 240 0 0 0.2 0.2 {}
@@ -15,10 +15,10 @@ T {reset, minimum} 1260 240 0 0 0.2 0.2 {}
 T {reset, minimum} 60 540 0 0 0.2 0.2 {}
 T {reset, minimum} 460 540 0 0 0.2 0.2 {}
 T {reset, minimum} 860 540 0 0 0.2 0.2 {}
-T {output latch, minimum} 1260 540 0 0 0.2 0.2 {}
-T {minimum} 60 840 0 0 0.2 0.2 {}
+T {output latch, doubled for the drawn wiring} 1260 540 0 0 0.2 0.2 {}
+T {as M12} 60 840 0 0 0.2 0.2 {}
 T {two-high stack} 460 840 0 0 0.2 0.2 {}
-T {minimum} 860 840 0 0 0.2 0.2 {}
+T {as M14} 860 840 0 0 0.2 0.2 {}
 T {loads out_b as M12 loads out_a} 1260 840 0 0 0.2 0.2 {}
 T {minimum} 60 1140 0 0 0.2 0.2 {}
 T {minimum} 460 1140 0 0 0.2 0.2 {}
@@ -31,27 +31,27 @@ T {output nor, drives a flop and 10 fF} 1260 1440 0 0 0.2 0.2 {}
 T {output nor, drives a flop and 10 fF} 60 1740 0 0 0.2 0.2 {}
 T {output nor} 460 1740 0 0 0.2 0.2 {}
 T {output nor} 860 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=1.5 L=0.15 nf=1 mult=1
-ad=0.435 as=0.435 pd=3.58 ps=3.58
-nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=1 L=0.3 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=1 L=0.3 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 300 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 300 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58
+nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=3 L=0.3 nf=1 mult=1
+ad=0.87 as=0.87 pd=6.58 ps=6.58
+nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=3 L=0.3 nf=1 mult=1
+ad=0.87 as=0.87 pd=6.58 ps=6.58
+nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 300 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 300 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
@@ -64,54 +64,54 @@ nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 600 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 600 0 0 {name=M12 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 900 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M14 W=0.64 L=0.15 nf=1 mult=1
-ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M15 W=0.64 L=0.15 nf=1 mult=1
-ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 900 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=M17 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 600 0 0 {name=M12 W=1.68 L=0.15 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 900 0 0 {name=M13 W=1.68 L=0.15 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M14 W=1.28 L=0.15 nf=1 mult=1
+ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M15 W=1.28 L=0.15 nf=1 mult=1
+ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 900 0 0 {name=M16 W=1.68 L=0.15 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=M17 W=1.68 L=0.15 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1200 0 0 {name=M18 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M19 W=0.64 L=0.15 nf=1 mult=1
-ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M20 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M21 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M19 W=1.28 L=0.15 nf=1 mult=1
+ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M20 W=1.68 L=0.15 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M21 W=1.68 L=0.15 nf=1 mult=1
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1500 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1500 0 0 {name=M24 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1500 0 0 {name=M24 W=3.36 L=0.15 nf=1 mult=1
+ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+nrd=0.0863 nrs=0.0863 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1800 0 0 {name=M25 W=3.36 L=0.15 nf=1 mult=1
+ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+nrd=0.0863 nrs=0.0863 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M26 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1800 0 0 {name=M25 W=1.68 L=0.15 nf=1 mult=1
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M27 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M26 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M27 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sae}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
