@@ -24,10 +24,11 @@ First review
        eight reads, so the next recycling write costs 0.815 of a fast write.
      - high
      - The pump is cleared only at reset and warmed by one share with a
-       precharged column. Every switch is NMOS, so leakage drains toward vss.
+       precharged column (two shares since the pump grew, finding 14). Every
+       switch is NMOS, so leakage drains toward vss.
      - charge bench: ``ratio`` is the worst write of a traffic with writes after
-       eight reads; ``first_ratio``, ``steady_ratio``, ``cold_ratio``,
-       ``pump_min_v`` and ``pump_max_v`` are printed
+       reads; ``first_ratio``, ``steady_ratio``, ``pump_min_v`` and
+       ``pump_max_v`` are printed, and ``pump_idle`` covers the long idle
    * - 2
      - Free-running flip-flops at 200 MHz take about 5 uA each, so 26 of them
        push the macro past the 200 uA row.

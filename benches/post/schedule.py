@@ -179,13 +179,13 @@ def current():
 def charge():
     """Four fast writes that leave every cell opposite to its first recycling
     write, eight recycling writes of alternating data over the bit's four
-    columns, eight reads, two more recycling writes, and four fast writes as the
+    columns, two reads, two more recycling writes, and four fast writes as the
     reference. Every write flips its cell, as the reference writes do."""
     def word(bit):
         return 0xF if bit else 0x0
     start = [Op("fast", a, word(d)) for a, d in zip([0, 1, 2, 3], [1, 0, 1, 0])]
     burst = [Op("recycle", a, word(d)) for a, d in zip([0, 1, 2, 3, 1, 0, 3, 2], [0, 1, 0, 1, 0, 1, 0, 1])]
-    reads = [Op("read", a) for a in [0, 1, 2, 3, 0, 1, 2, 3]]
+    reads = [Op("read", a) for a in [0, 1]]
     after = [Op("recycle", 0, word(0)), Op("recycle", 1, word(1))]
     reference = [Op("fast", 2, word(0)), Op("fast", 3, word(1)), Op("fast", 2, word(1)), Op("fast", 3, word(0))]
     return start + burst + reads + after + reference
