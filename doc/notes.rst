@@ -355,3 +355,19 @@ the spine ends came within 1.2 um of them. The transfer level is now 1.7 um
 above the plates. C1 and C2 are 0.6 um apart, because their bottom-plate vias
 face each other and capm.2b measures from the MIM area grown by 0.14 um, which
 leaves 3.6 um between the two.
+
+Sense amplifier wiring grew with its resized devices
+----------------------------------------------------
+
+After the sense amplifier was resized (tail 4 um, input halves 1.5 um,
+latch and output stages doubled), LVS of the slice failed on every resized
+device until ``layout/senseamp.tcl`` drew the new widths. With the widths
+alone redrawn, the extracted wiring of the inner nodes rose by 1 to 2 fF
+(out_b 19.1 fF, side_a 14.4 fF, cleared 15.4 fF), because the taller rows
+lengthened the metal3 links, and the links of out_a and side_a (and of held,
+cleared and rst) ran only 0.36 um apart, with out_a 0.56 um from the vdd
+spine. The tail is now split into two halves, the links of side_a and side_b
+sit between the vss and data-line spines, out_a and out_b lie midway between
+the data lines and vdd, and rst is linked on the right, next to the devices
+it drives. out_a and out_b came to 16.8 fF and 17.4 fF, cleared to 13.7 fF
+and rst to 7.1 fF.

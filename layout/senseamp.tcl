@@ -1,17 +1,18 @@
 source [file join [file dirname [info script]] common.tcl]
 
-set tail_w 1.5
-set input_w 1
+set tail_w 4
+set input_w 3
 set input_l 0.3
-set cross_n_w 1
-set cross_p_w 1
+set cross_n_w 2
+set cross_p_w 2
 set reset_w 0.42
-set latch_p_w 0.84
-set latch_n_w 0.64
-set stack_n_w 0.84
+set latch_p_w 1.68
+set latch_n_w 1.28
+set stack_n_w 1.68
+set rst_p_w 0.84
 set rst_n_w 0.42
-set out_p_w 1.68
-set out_n_w 0.84
+set out_p_w 3.36
+set out_n_w 1.68
 set l 0.15
 
 begin senseamp
@@ -20,7 +21,9 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8_hvt
 
 # the input and cross-coupled pairs are split into halves, placed A B B A
-# between shorted dummies, and lvs merges the halves again
+# between shorted dummies, and lvs merges the halves again. The tail is
+# split too, so that its row is no taller than the input halves.
+set tail_h [expr {$tail_w / 2.0}]
 set input_h [expr {$input_w / 2.0}]
 set cross_n_h [expr {$cross_n_w / 2.0}]
 set cross_p_h [expr {$cross_p_w / 2.0}]
@@ -57,7 +60,8 @@ row up tail [list \
     [list M3b $nfet $input_h $input_l [at $middle $wide_step 3] dlb tail side_b vss] \
     [list M2b $nfet $input_h $input_l [at $middle $wide_step 4] dl tail side_a vss] \
     [list DI2 $nfet $input_h $input_l [at $middle $wide_step 5] vss vss vss vss] \
-    [list M1 $nfet $tail_w $l [expr {$middle + 7.7}] sae tail vss vss]]
+    [list M1a $nfet $tail_h $l [expr {$middle + 7.7}] sae tail vss vss] \
+    [list M1b $nfet $tail_h $l [expr {$middle + 9.75}] sae vss tail vss]]
 channel tail {side_a side_b tail vss held held_a cleared cleared_a cleared_b rst q}
 
 # output latch, each nfet facing the pfet that shares its gate
@@ -77,8 +81,8 @@ row up output [list \
     [list M12 $pfet $latch_p_w $l [at $middle $step 0] out_a held vdd vdd] \
     [list M16 $pfet $latch_p_w $l [at $middle $step 1] out_b vdd cleared vdd] \
     [list M17 $pfet $latch_p_w $l [at $middle $step 2] held cleared vdd vdd] \
-    [list M18 $pfet $latch_p_w $l [at $middle $step 3] rst_n vdd cleared vdd] \
-    [list M22 $pfet $latch_p_w $l [at $middle $step 4] rst_n vdd rst vdd] \
+    [list M18 $pfet $rst_p_w $l [at $middle $step 3] rst_n vdd cleared vdd] \
+    [list M22 $pfet $rst_p_w $l [at $middle $step 4] rst_n vdd rst vdd] \
     [list M24 $pfet $out_p_w $l [at $middle $step 5] rst vdd q_a vdd] \
     [list M25 $pfet $out_p_w $l [at $middle $step 6] cleared q_a q vdd]]
 channel output {held cleared rst q_a q vdd side_a side_b}
@@ -87,14 +91,14 @@ row down reset [list \
     [list M11 $pfet $reset_w $l [expr {$middle + 3}] sae vdd side_b vdd]]
 channel reset {sae}
 
-link out_a [expr {$middle - 0.9}] {top upper pair latch}
-link out_b [expr {$middle + 0.9}] {top upper pair latch}
-link side_a [expr {$middle - 1.6}] {upper tail output}
-link side_b [expr {$middle + 1.6}] {upper tail output}
+link out_a [expr {$middle - 1.4}] {top upper pair latch}
+link out_b [expr {$middle + 1.4}] {top upper pair latch}
+link side_a [expr {$middle - 4.1}] {upper tail output}
+link side_b [expr {$middle + 4.1}] {upper tail output}
 link sae [expr {$middle - 8.7}] {top pair reset}
-link held [expr {$middle - 8}] {tail latch output}
-link cleared [expr {$middle - 7.3}] {tail latch output}
-link rst [expr {$middle - 6.6}] {tail latch output}
+link held [expr {$middle - 7.8}] {tail latch output}
+link cleared [expr {$middle - 6.7}] {tail latch output}
+link rst [expr {$middle + 7.6}] {tail latch output}
 
 spine vss $::x_vss {upper pair tail}
 spine vss $::x_vss_right {upper pair tail}

@@ -133,11 +133,11 @@ judges the drawn slice.
 | Figure | Value |
 | --- | --- |
 | width | 22.00 um |
-| height | 89.34 um |
-| area | 1965.5 um2 |
+| height | 93.36 um |
+| area | 2053.9 um2 |
 | bit-cell pitch assumed | 5.5 um or less (four columns over the slice width) |
 | DRC, kit KLayout deck and Magic full rules | 0 errors |
-| LVS, netgen | match, 74 extracted devices (6 shorted dummies dropped, 6 halves merged) |
+| LVS, netgen | match, 75 extracted devices (6 shorted dummies dropped, 7 halves merged) |
 
 The slice is 22 um wide because of the pump. The kit's generator draws each
 8 um capacitor on a bottom plate 9.86 um wide (its bottom-plate vias
@@ -147,12 +147,22 @@ take the rest.
 
 | Net | Wiring capacitance |
 | --- | --- |
-| dl | 23.7 fF |
-| dlb | 24.1 fF |
+| dl | 24.4 fF |
+| dlb | 24.8 fF |
 | steer | 6.5 fF |
 | pump output (out) | 15.5 fF |
 | cap1 | 12.0 fF |
 | cap2 | 11.0 fF |
+| sae | 14.5 fF |
+| q | 10.2 fF |
+| sense amplifier out_a | 16.8 fF |
+| sense amplifier out_b | 17.4 fF |
+| sense amplifier side_a | 12.6 fF |
+| sense amplifier side_b | 12.4 fF |
+| sense amplifier tail | 9.2 fF |
+| sense amplifier cleared | 13.7 fF |
+| sense amplifier held | 10.5 fF |
+| sense amplifier rst | 7.1 fF |
 
 The wiring figures are from `signoff extract signoff/bitslice.toml bitslice`
 (extracted layout, capacitance only), summed over every capacitor on the net.
@@ -166,7 +176,7 @@ cap2 to out and 6.7 fF from out to vss). The estimates are gone from
 `spice/bitslice.spice`, since the layout now stands for them.
 
 The leaves are stacked from the top edge down: column mux (13.79 um), data-line
-precharge (5.78 um), sense amplifier (39.69 um), write driver (8.07 um) and
+precharge (5.78 um), sense amplifier (43.71 um), write driver (8.07 um) and
 pump (22.01 um). The four columns of the bit enter the mux on metal3 at the
 top edge, one column in each 5.5 um quarter. Control inputs run across the
 whole width on metal2, so that slices placed side by side share them, and are
@@ -176,7 +186,11 @@ vss are labelled on their metal3 spines.
 Every device has its own guard ring, tied to vss for nfets, to vpre for the
 precharge pfets and to vdd for the other pfets. The sense amplifier's input
 pair and both cross-coupled pairs are each split into two halves of half the
-width, placed A B B A between shorted dummies. The write driver's M1 and M2,
+width, placed A B B A between shorted dummies. The tail device is drawn as two
+halves beside the input row, so that the row is no taller than the input
+halves. The amplifier's inner nodes are joined by metal3 links set about 1 um
+from the neighbouring links and spines, and rst is linked on the right, next
+to the devices that it drives. The write driver's M1 and M2,
 which join dl and dlb to steer, are mirror images about the middle of the
 slice. The data lines end on the write driver's top channel, and steer runs
 from there to the pump's switches on a metal3 spine of its own. C1 and C2 sit
