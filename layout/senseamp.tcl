@@ -22,7 +22,7 @@ set pfet sky130_fd_pr__pfet_01v8_hvt
 
 # the input and cross-coupled pairs are split into halves, placed A B B A
 # between shorted dummies, and lvs merges the halves again. The tail is
-# split too, so that its row is no taller than the input halves.
+# split as well, which keeps its row and the links across it short.
 set tail_h [expr {$tail_w / 2.0}]
 set input_h [expr {$input_w / 2.0}]
 set cross_n_h [expr {$cross_n_w / 2.0}]

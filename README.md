@@ -187,8 +187,8 @@ Every device has its own guard ring, tied to vss for nfets, to vpre for the
 precharge pfets and to vdd for the other pfets. The sense amplifier's input
 pair and both cross-coupled pairs are each split into two halves of half the
 width, placed A B B A between shorted dummies. The tail device is drawn as two
-halves beside the input row, so that the row is no taller than the input
-halves. The amplifier's inner nodes are joined by metal3 links set about 1 um
+halves beside the input row, which keeps that row and the links across it
+short. The amplifier's inner nodes are joined by metal3 links set about 1 um
 from the neighbouring links and spines, and rst is linked on the right, next
 to the devices that it drives. The write driver's M1 and M2,
 which join dl and dlb to steer, are mirror images about the middle of the
