@@ -134,11 +134,10 @@ proc extent {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# orient up puts the gate contact on top, down puts it below
-proc device {name model w l x y orient} {
-    box 0 0 0 0
-    if {$orient eq "up"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
-    if {[magic::gencell sky130::$model $name w $w l $l nf 1 {*}$contacts] != 0} {
+# one kit device from its generator, saved once, placed with its frame at x y;
+# returns its shapes in its own coordinates
+proc generate {name x y generator args} {
+    if {[magic::gencell $generator $name {*}$args] != 0} {
         lappend ::problems "generator refused $name"
     }
     set def [instance list celldef $name]
@@ -153,6 +152,14 @@ proc device {name model w l x y orient} {
     select cell $name
     move [um [expr {$x + $fx1}]] [um [expr {$y + $fy1}]]
     select clear
+    return $shapes
+}
+
+# orient up puts the gate contact on top, down puts it below
+proc device {name model w l x y orient} {
+    box 0 0 0 0
+    if {$orient eq "up"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
+    set shapes [generate $name $x $y sky130::$model w $w l $l nf 1 {*}$contacts]
 
     set diff [expr {[string match *nfet* $model] ? "ndiffc" : "pdiffc"}]
     set tap [expr {[string match *nfet* $model] ? "psubdiff" : "nsubdiff"}]
@@ -181,21 +188,7 @@ proc shift {box dx dy} {
 # mim capacitor: bottom plate, top plate contact and bottom plate vias
 proc capacitor {name w l x y {mirror 0}} {
     box 0 0 0 0
-    if {[magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l] != 0} {
-        lappend ::problems "generator refused $name"
-    }
-    set def [instance list celldef $name]
-    if {[lsearch $::saved $def] < 0} {
-        load $def
-        save $def
-        load $::cell
-        lappend ::saved $def
-    }
-    set shapes [read_device $def]
-    lassign [lindex [dict get $shapes FIXED_BBOX] 0] fx1 fy1
-    select cell $name
-    move [um [expr {$x + $fx1}]] [um [expr {$y + $fy1}]]
-    select clear
+    set shapes [generate $name $x $y sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     set dx $x
     set dy $y
     set result [dict create \
