@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {replica precharge, off while go is high} 60 -60 0 0 0.2 0.2 {}
-T {replica access, twice the cell's, so sae fires after about 1 V of split at ss, 125 C} 460 -60 0 0 0.2 0.2 {}
-T {replica pull-down, twice the cell's} 860 -60 0 0 0.2 0.2 {}
+T {replica access, four times the cell's, so sae fires after about 1 V of split at ss, 125 C} 460 -60 0 0 0.2 0.2 {}
+T {replica pull-down, four times the cell's} 860 -60 0 0 0.2 0.2 {}
 T {as M2} 1260 -60 0 0 0.2 0.2 {}
 T {as M3} 60 240 0 0 0.2 0.2 {}
-T {replica load, smallest practical mim} 460 240 0 0 0.2 0.2 {}
+T {replica load, the smallest mim} 460 240 0 0 0.2 0.2 {}
 T {trip point near vdd/2} 860 240 0 0 0.2 0.2 {}
 T {trip inverter} 1260 240 0 0 0.2 0.2 {}
 T {buffer} 60 540 0 0 0.2 0.2 {}
@@ -19,19 +19,19 @@ T {sae driver, for the extracted sae wiring of four slices} 1260 540 0 0 0.2 0.2
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=0.84 L=0.25 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=1.68 L=0.25 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=1.68 L=0.25 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 W=0.84 L=0.25 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 W=1.68 L=0.25 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=3.36 L=0.25 nf=1 mult=1
+ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+nrd=0.0863 nrs=0.0863 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 W=1.68 L=0.25 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 W=3.36 L=0.25 nf=1 mult=1
+ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+nrd=0.0863 nrs=0.0863 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 300 0 0 {name=M6 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
