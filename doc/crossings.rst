@@ -46,8 +46,9 @@ lies outside ``signoff/``, so CI never runs it.
 The pump's C1, C2 and hold capacitor (cap_mim_m3_1) are the only kit passives
 in these benches. The wire loads are fixed estimates, and the bit cell, the
 sequencer and the logic leaves hold no kit resistor or capacitor, so the two
-tt crossings differ only in the pump. Every figure below is from the schematic
-of the design with the pump refresh (commit e0a87a2). No block is drawn yet.
+tt crossings differ only in the pump. The results table below is from the schematic of the design with the pump
+refresh (commit e0a87a2), before any block was drawn; the redesigned blocks
+follow in their own table.
 
 Running
 -------
@@ -345,6 +346,98 @@ schematic) gave these figures. Note that the share time constant at fs is
      - 0.182
      - 0.302
 
+Runs of the redesigned pump and the drawn slice
+-----------------------------------------------
+
+The pump was then steered through the write driver and enlarged, the sequencer
+warms it with two shares, and the bit slice is drawn, so the benches of those
+blocks were run again at the five crossings with the same command. The slice
+is simulated as its extraction (capacitance only). The bit cell did not change,
+so snm and write_trip were not run again. pump_levels and pump_idle ran before
+the sense amplifier and the sense timer were resized for the drawn wiring,
+which does not touch the pump; sense and pattern_fast ran after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ff_hot_low
+     - ff_cold
+     - tt_rc_high
+     - tt_rc_low
+   * - ``pump_levels.a``
+     -
+     - 5.96
+     - 4.78
+     - 4.92
+     - 6.14
+     - 4.80
+   * - ``pump_levels.share_6``
+     -
+     - 0.275
+     - 0.300
+     - 0.295
+     - 0.271
+     - 0.295
+   * - ``pump_levels.return_6``
+     -
+     - 0.293
+     - 0.302
+     - 0.298
+     - 0.298
+     - 0.292
+   * - ``pump_levels.share_tau_ns``
+     - 0.3 (budget)
+     - **0.450**
+     - **0.311**
+     - 0.143
+     - 0.246
+     - 0.253
+   * - ``pump_levels.node_min_v``, ``node_max_v``
+     - -0.2, vdd + 0.2
+     - -0.067, 0.493
+     - -0.081, 0.535
+     - -0.092, 0.638
+     - -0.075, 0.551
+     - -0.085, 0.586
+   * - ``pump_idle.idle_over_steady``
+     - 1.01
+     - 0.9950
+     - 0.9972
+     - 0.9979
+     - 0.9948
+     - 0.9977
+   * - ``sense.errors``, ``split_mv``
+     - 0, 100 (budget)
+     - 0, 636
+     - 0, 825
+     - 0, 1149
+     - 0, 914
+     - 0, 901
+   * - ``ctrl_smoke.errors``, ``gap_ns``
+     - 0, 2 (budget)
+     - 0, 2.377
+     - 0, 2.396
+     - 0, 2.430
+     - 0, 2.404
+     - 0, 2.404
+   * - ``pattern_fast.errors``, highest unselected word line
+     - 0 of 32 bits, 0.3 V
+     - 0, 2.8 mV
+     - 0, 3.2 mV
+     - 0, 2.4 mV
+     - 0, 2.5 mV
+     - 0, 2.5 mV
+
+Every row limit holds at every crossing. The share time constant misses its
+design budget of 0.3 ns at ss_hot (0.450 ns) and at ff_hot_low (0.311 ns),
+where the extracted data line (about 24 fF of wiring against the 8 fF estimate)
+and the narrowed share switches meet the low supply and the heat. The share
+half lasts 2.5 ns, so at 0.45 ns the line still settles to within 0.4 % of its
+level before the switches open, and the budget stays on the pending list.
+
 Mismatch records
 ----------------
 
@@ -391,6 +484,23 @@ specification sets no limit on these figures.
      - 0.3219
      - 0.00046
      - 0.3211 (sample 26)
+   * - ``pump_levels.share_6``, redesigned pump, extracted slice
+     - tt
+     - not run
+     - 0.2879
+     - 0.00037
+     - 0.2887 (sample 30)
+   * - ``pump_levels.return_6``, redesigned pump, extracted slice
+     - tt
+     - not run
+     - 0.2956
+     - 0.00046
+     - 0.2947 (sample 10)
+
+The first three rows are from the schematic of the design with the pump
+refresh (commit e0a87a2), the last two from the steered pump with C1 and C2
+8 um square and the extracted slice. The write trip was not run again, because
+the bit cell did not change.
 
 Run time
 --------

@@ -238,8 +238,10 @@ The crossings of the ranges that the sign-off corners leave out (ss hot, ff at
 1.62 V and 125 C, ff cold, and tt with high and with low passives) run outside
 CI with `make crossings`, and the mismatch records of the write trip and the
 pump levels with `make mismatch`. Their commands and last results are in the
-corner crossings reference. On the design with the pump refresh every block
-worked at every crossing and every limit held (schematic).
+corner crossings reference. On the redesigned pump with the extracted slice
+every block worked at every crossing and every row's limit held; the share
+time constant misses its 0.3 ns design budget at ss and at ff, both at 1.62 V
+and 125 C.
 
 ## Layout of the sources
 
