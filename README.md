@@ -41,43 +41,49 @@ Reads run at 100 MHz in either mode.
 
 ## Results
 
-Every figure below is from the schematic (leaf cells from xschem, the sequencer
-as the kit's transistor netlists of its synthesised cells), from the CI run
-(`signoff run signoff/eupcram.toml`, the benches named, at the corners named)
-of the design with the pump refresh. The bit slice is now drawn (see Layout),
-but the macro configuration still simulates its schematic, so no figure here
-is from an extracted layout, and the two rows that the specification holds to
-extracted results are still open. These runs were made while the schematic
-slice still carried an estimated 8 fF wire load on each data line.
+The bit slice (column mux, data-line precharge, sense amplifier, write driver
+and pump) is drawn, and every macro bench simulates it as its extraction
+(Magic, capacitance only). Everything else is schematic: the leaf cells from
+xschem, the sequencer as the kit's transistor netlists of its synthesised
+cells. The figures are from a clean CI run of commit 4ae1a34 (`signoff run
+signoff/eupcram.toml`, the benches named, at the corners named).
 
-| Row | Limit | Result | Corner | Bench |
-| --- | --- | --- | --- | --- |
-| pattern, fast writes at 100 MHz | 0 errors | 0 errors at every corner, highest unselected word line 5.0 mV | tt, ss, ff, sf, fs | pattern_fast |
-| pattern, recycling writes at 50 MHz | 0 errors | 0 errors at every corner, highest unselected word line 5.0 mV | tt, ss, ff, sf, fs | pattern_recycle |
-| reads through the bit slice under mismatch | 0 errors | 0 errors in 30 samples | tt | sense |
-| bit-line charge, recycling over fast write, typical | 0.7, extracted | **0.753, not met** (steady 0.744) | tt | charge |
-| bit-line charge, recycling over fast write, every corner | 0.8 | 0.766 | worst at fs | charge |
-| total write charge, pump drive included (stretch) | 0.85 | **1.34, not met** | tt | charge |
-| read access, clock pin to dout | 3 ns, extracted | 2.52 ns | ss, 1.62 V, 125 C | read |
-| read SNM | 120 mV | 314.8 mV | worst at sf | snm |
-| read SNM, mean minus 3 sigma | 40 mV | 250.0 mV | worst at sf, 30 samples | snm |
-| write trip point | 250 mV | 537.6 mV | ss, 1.62 V, -40 C | write_trip |
-| average supply current, writes and reads at 50 MHz | 200 uA | 164.9 uA (92.5 uA of it on vddl) | tt | current |
-| standby current (stretch) | 5 uA | 0.42 uA | ff, 1.98 V, 125 C | standby |
-| recycling write after 2.6 us of idle, over the write before it (project row) | 1.01 | 0.9993 | worst at ff | pump_idle |
-| sequencer schedule over a pump refresh (project row) | 0 errors | 0 | tt, ss, ff | ctrl_refresh |
-| clock edges from reset release to the refresh (project row) | 512 to 519 | 515 | tt, ss, ff | ctrl_refresh |
-| model against transistors | 10 % | not built | | |
-| sequencer bench, reset test, OpenROAD flow | | not built | | |
+| Row | Limit | Result | Source | Corner | Bench |
+| --- | --- | --- | --- | --- | --- |
+| pattern, fast writes at 100 MHz | 0 errors | 0 errors at every corner, highest unselected word line 3.9 mV | extracted slice | tt, ss, ff, sf, fs | pattern_fast |
+| pattern, recycling writes at 50 MHz | 0 errors | 0 errors at every corner, highest unselected word line 3.9 mV | extracted slice | tt, ss, ff, sf, fs | pattern_recycle |
+| reads through the bit slice under mismatch | 0 errors | 0 errors in 30 samples | extracted slice | tt | sense |
+| bit-line charge, recycling over fast write, typical | 0.7 | 0.687 (steady 0.683) | extracted slice | tt | charge |
+| bit-line charge, recycling over fast write, every corner | 0.8 | 0.703 | extracted slice, worst at ff | every corner | charge |
+| total write charge, pump drive included (stretch) | 0.85 | **1.15, not met** | extracted slice | tt | charge |
+| read access, clock pin to dout | 3 ns | 2.95 ns | extracted slice | ss, 1.62 V, 125 C | read |
+| read SNM | 120 mV | 314.8 mV | schematic | worst at sf | snm |
+| read SNM, mean minus 3 sigma | 40 mV | 250.0 mV | schematic | worst at sf, 30 samples | snm |
+| write trip point | 250 mV | 537.6 mV | schematic | ss, 1.62 V, -40 C | write_trip |
+| average supply current, writes and reads at 50 MHz | 200 uA | 194.7 uA (99.0 uA of it on vddl) | extracted slice | tt | current |
+| standby current (stretch) | 5 uA | 0.44 uA | extracted slice | ff, 1.98 V, 125 C | standby |
+| recycling write after 2.6 us of idle, over the write before it (project row) | 1.01 | 0.9978 | extracted slice, worst at ff | every corner | pump_idle |
+| sequencer schedule over a pump refresh (project row) | 0 errors | 0 | schematic | tt, ss, ff | ctrl_refresh |
+| clock edges from reset release to the refresh (project row) | 512 to 519 | 515 | schematic | tt, ss, ff | ctrl_refresh |
+| model against transistors | 10 % | not built | | | |
+| sequencer bench, reset test, OpenROAD flow | | not built | | | |
 
-Further figures of the charge bench at tt: share level 0.315 and return level
-0.344 of vdd, pump nodes within -0.074 V and 0.90 V (-0.088 V and 1.01 V at
-ff), smallest gap between conflicting phases 2.03 ns (1.61 ns at ss), 0.742
-for the first write after reset and 0.732 for the write after 1 us of idle,
-which `ratio` counts as well. The warm-up after reset, which each refresh
-repeats, draws 50.0 fC a bit from vpre, 78 nA for the macro once in 512
-periods. The read at ss, 125 C reaches the word line 1.12 ns and sae 1.81 ns
-after the clock edge.
+The slice alone, with its four columns as load (`signoff sim
+signoff/bitslice.toml slice`, extracted slice), gives 0.680 to 0.720 over the
+five corners against the slice row's 0.8. The 5.3 uA margin of the average
+current is thin: the sense amplifier and the sae driver were enlarged for the
+drawn wiring, and the refresh adds 245 nA.
+
+Further figures of the charge bench at tt: share level 0.295 and return level
+0.305 of vdd, pump nodes within -0.077 V and 0.81 V (-0.094 V and 0.96 V at
+ff), smallest gap between conflicting phases 2.01 ns (1.62 ns at ss), 0.570
+for the first write after reset. A fast write draws 109 fC a bit from the
+precharge supplies. Of a recycling write's drive, the share line takes 19.7 fC,
+the recycle line 18.7 fC and the slice's own supply 4.2 fC, and each refresh
+spread over its interval adds 1.4 fC. The two-share warm-up after reset, which
+each refresh repeats, draws 157 fC a bit from the precharge supplies, 245 nA
+for the macro once in 512 periods. The read at ss, 125 C reaches the word line
+1.14 ns and sae 1.79 ns after the clock edge.
 
 ![bit-line charge per recycling write](doc/charge_per_write.png)
 
