@@ -371,3 +371,42 @@ sit between the vss and data-line spines, out_a and out_b lie midway between
 the data lines and vdd, and rst is linked on the right, next to the devices
 it drives. out_a and out_b came to 16.8 fF and 17.4 fF, cleared to 13.7 fF
 and rst to 7.1 fF.
+
+Read access with the drawn slice
+--------------------------------
+
+With the slice simulated as its extraction, the read at ss, 1.62 V, 125 C took
+4.00 ns from the clock pin to dout (``signoff sim signoff/eupcram.toml read
+--corner ss --at temp=125``), against 2.52 ns on the schematic and the 3 ns
+row. The word line was as fast as before (1.14 ns); sae came 0.33 ns later,
+because the drawn sae line of each slice carries 14 fF, and the sense
+amplifier then took 1.87 ns to dout instead of 0.71, because its latch nodes
+carry 10 to 17 fF of wiring each against 1 to 2 fF of devices. A schematic
+stand-in with those wiring loads added as capacitors gave 3.70 ns against 3.69
+for the extraction and carried the sizing runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Access at ss, 125 C
+   * - sae driver 4.2 and 2.1 um, extracted slice
+     - 3.69 ns
+   * - and cross-coupled pairs 2 um, tail 3 um (stand-in)
+     - 3.61 ns
+   * - and the output latch and nor doubled (stand-in)
+     - 3.25 ns
+   * - and input pair 2 um (stand-in)
+     - 3.09 ns
+   * - and input pair 3 um, tail 4 um, replica twice the cell (stand-in)
+     - 2.94 ns
+   * - the same drawn, extracted slice
+     - 3.00 ns
+   * - and replica four times the cell, replica capacitor 1 um square
+     - 2.95 ns
+
+The sense amplifier keeps the last sizes, drawn, and the sense timer the
+faster replica. sae still fires after more than 1.1 V of split, so the timer
+has room to fire earlier, but its fixed stages, not the replica, now set its
+delay. The larger amplifier and sae driver raise the average current at tt to
+194.7 uA against the 200 uA row.

@@ -45,7 +45,8 @@ The bit slice (column mux, data-line precharge, sense amplifier, write driver
 and pump) is drawn, and every macro bench simulates it as its extraction
 (Magic, capacitance only). Everything else is schematic: the leaf cells from
 xschem, the sequencer as the kit's transistor netlists of its synthesised
-cells. The figures are from a clean CI run of commit 4ae1a34 (`signoff run
+cells. The figures are from clean CI runs of commits 4ae1a34 and e794060, which
+gave the same values (`signoff run
 signoff/eupcram.toml`, the benches named, at the corners named).
 
 | Row | Limit | Result | Source | Corner | Bench |
