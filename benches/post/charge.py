@@ -63,9 +63,8 @@ def balance(table, ops, vdd):
     """Largest distance of a line from the precharge level at a window's ends, the
     mean leakage of a column that a write leaves alone, and the largest charge
     that such a column draws in one window beyond its median in windows of the
-    same kind. The distance and
-    the excess must be near zero, or a window meters part of its neighbour's
-    precharge."""
+    same kind. The distance and the excess must be near zero, or a window meters
+    part of its neighbour's precharge."""
     t = waves.column(table, "time")
     names = [f"{side}_{c}" for c in range(COLUMNS) for side in ("bl", "br")] + ["xslice.dl", "xslice.dlb"]
     lines = [waves.column(table, name) for name in names]
