@@ -4,226 +4,280 @@ K {}
 V {}
 S {}
 E {}
-T {tail, sized for the drawn wiring of the latch nodes} 60 -60 0 0 0.2 0.2 {}
-T {input pair, long for offset, wide to pull the drawn side nodes} 460 -60 0 0 0.2 0.2 {}
-T {as M2} 860 -60 0 0 0.2 0.2 {}
-T {cross-coupled pair, twice minimum for 17 fF of drawn wiring on out_a and out_b} 1260 -60 0 0 0.2 0.2 {}
-T {as M4} 60 240 0 0 0.2 0.2 {}
-T {cross-coupled pair} 460 240 0 0 0.2 0.2 {}
-T {as M6} 860 240 0 0 0.2 0.2 {}
-T {reset, minimum} 1260 240 0 0 0.2 0.2 {}
-T {reset, minimum} 60 540 0 0 0.2 0.2 {}
-T {reset, minimum} 460 540 0 0 0.2 0.2 {}
-T {reset, minimum} 860 540 0 0 0.2 0.2 {}
-T {output latch, doubled for the drawn wiring} 1260 540 0 0 0.2 0.2 {}
-T {as M12} 60 840 0 0 0.2 0.2 {}
-T {two-high stack} 460 840 0 0 0.2 0.2 {}
-T {as M14} 860 840 0 0 0.2 0.2 {}
-T {loads out_b as M12 loads out_a} 1260 840 0 0 0.2 0.2 {}
-T {minimum} 60 1140 0 0 0.2 0.2 {}
-T {minimum} 460 1140 0 0 0.2 0.2 {}
-T {as M14} 860 1140 0 0 0.2 0.2 {}
-T {three-high stack} 1260 1140 0 0 0.2 0.2 {}
-T {three-high stack} 60 1440 0 0 0.2 0.2 {}
-T {minimum} 460 1440 0 0 0.2 0.2 {}
-T {minimum} 860 1440 0 0 0.2 0.2 {}
-T {output nor, drives a flop and 10 fF} 1260 1440 0 0 0.2 0.2 {}
-T {output nor, drives a flop and 10 fF} 60 1740 0 0 0.2 0.2 {}
-T {output nor} 460 1740 0 0 0.2 0.2 {}
-T {output nor} 860 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1
+T {M1: tail, sized for the drawn wiring of the latch nodes} 0 -480 0 0 0.25 0.25 {}
+T {M2, M3: input pair, long for offset, wide to pull the drawn side nodes} 0 -450 0 0 0.25 0.25 {}
+T {M4 to M7: cross-coupled pair, twice minimum for 17 fF of drawn wiring on out_a and out_b} 0 -420 0 0 0.25 0.25 {}
+T {M8 to M11: reset, minimum} 0 -390 0 0 0.25 0.25 {}
+T {M12 to M15, M16 to M21: output latch, doubled for the drawn wiring; M16 and M19 load out_b as M12 and M14 load out_a} 1000 -480 0 0 0.25 0.25 {}
+T {M22, M23: minimum} 1000 -450 0 0 0.25 0.25 {}
+T {M24 to M27: output nor, drives a flop and 10 fF} 1000 -420 0 0 0.25 0.25 {}
+N -40 -300 2440 -300 {}
+N -40 300 2440 300 {}
+N 220 -230 220 -300 {}
+N 480 -230 480 -300 {}
+N 220 -170 220 -150 {}
+N 220 -150 220 -130 {}
+N 220 -130 220 -90 {}
+N 480 -170 480 -130 {}
+N 480 -130 480 -110 {}
+N 480 -110 480 -90 {}
+N 180 -200 180 -110 {}
+N 180 -110 180 -60 {}
+N 520 -200 520 -150 {}
+N 520 -150 520 -60 {}
+N 220 -150 520 -150 {}
+N 480 -110 180 -110 {}
+N 220 -30 220 20 {}
+N 220 20 220 50 {}
+N 480 -30 480 20 {}
+N 480 20 480 50 {}
+N 220 110 220 140 {}
+N 220 140 480 140 {}
+N 480 140 480 110 {}
+N 350 140 350 170 {}
+N 350 230 350 300 {}
+N 180 80 160 80 {}
+N 520 80 540 80 {}
+N 310 200 290 200 {}
+N 220 -200 250 -200 {}
+N 480 -200 450 -200 {}
+N 220 -60 250 -60 {}
+N 480 -60 450 -60 {}
+N 220 80 250 80 {}
+N 480 80 450 80 {}
+N 350 200 380 200 {}
+N 80 -230 80 -300 {}
+N 80 -170 80 -130 {}
+N 80 -130 220 -130 {}
+N 620 -230 620 -300 {}
+N 620 -170 620 -130 {}
+N 620 -130 480 -130 {}
+N -40 -40 -40 -300 {}
+N -40 20 220 20 {}
+N 740 -40 740 -300 {}
+N 740 20 480 20 {}
+N 40 -200 20 -200 {}
+N 660 -200 680 -200 {}
+N -80 -10 -100 -10 {}
+N 780 -10 800 -10 {}
+N 80 -200 110 -200 {}
+N 620 -200 590 -200 {}
+N -40 -10 -10 -10 {}
+N 740 -10 710 -10 {}
+N 1020 -230 1020 -300 {}
+N 1220 -230 1220 -300 {}
+N 1020 -170 1020 -120 {}
+N 1020 -120 1220 -120 {}
+N 1220 -120 1220 -170 {}
+N 1120 -120 1120 -30 {}
+N 1120 30 1120 60 {}
+N 1120 120 1120 300 {}
+N 1220 -120 1280 -120 {}
+N 980 -200 960 -200 {}
+N 1180 -200 1160 -200 {}
+N 1080 0 1060 0 {}
+N 1080 90 1060 90 {}
+N 1020 -200 1050 -200 {}
+N 1220 -200 1250 -200 {}
+N 1120 0 1150 0 {}
+N 1120 90 1150 90 {}
+N 1420 -230 1420 -300 {}
+N 1620 -230 1620 -300 {}
+N 1820 -230 1820 -300 {}
+N 1420 -170 1420 -120 {}
+N 1420 -120 1820 -120 {}
+N 1820 -120 1820 -170 {}
+N 1620 -170 1620 -120 {}
+N 1620 -120 1620 -50 {}
+N 1620 10 1620 40 {}
+N 1620 100 1620 130 {}
+N 1620 190 1620 300 {}
+N 1820 -120 1880 -120 {}
+N 1380 -200 1360 -200 {}
+N 1580 -200 1560 -200 {}
+N 1780 -200 1760 -200 {}
+N 1580 -20 1560 -20 {}
+N 1580 70 1560 70 {}
+N 1580 160 1560 160 {}
+N 1420 -200 1450 -200 {}
+N 1620 -200 1650 -200 {}
+N 1820 -200 1850 -200 {}
+N 1620 -20 1650 -20 {}
+N 1620 70 1650 70 {}
+N 1620 160 1650 160 {}
+N 2020 -230 2020 -300 {}
+N 2020 130 2020 300 {}
+N 2020 -170 2020 -50 {}
+N 2020 -50 2020 70 {}
+N 1980 -200 1980 -50 {}
+N 1980 -50 1980 100 {}
+N 1980 -50 1940 -50 {}
+N 2020 -50 2080 -50 {}
+N 2020 -200 2050 -200 {}
+N 2020 100 2050 100 {}
+N 2220 -230 2220 -300 {}
+N 2220 -170 2220 -140 {}
+N 2220 -80 2220 -20 {}
+N 2220 -20 2220 40 {}
+N 2220 -20 2420 -20 {}
+N 2420 -20 2420 40 {}
+N 2220 100 2220 300 {}
+N 2420 100 2420 300 {}
+N 2420 -20 2500 -20 {}
+N 2180 -200 2160 -200 {}
+N 2180 -110 2160 -110 {}
+N 2180 70 2160 70 {}
+N 2380 70 2360 70 {}
+N 2220 -200 2250 -200 {}
+N 2220 -110 2250 -110 {}
+N 2220 70 2250 70 {}
+N 2420 70 2450 70 {}
+C {sky130_fd_pr/nfet_01v8.sym} 330 200 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58
 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 W=3 L=0.3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 80 0 0 {name=M2 W=3 L=0.3 nf=1 mult=1
 ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=3 L=0.3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 80 0 1 {name=M3 W=3 L=0.3 nf=1 mult=1
 ad=0.87 as=0.87 pd=6.58 ps=6.58
 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1
 ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 1 {name=M5 W=2 L=0.15 nf=1 mult=1
 ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 300 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -200 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1
 ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 300 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -200 0 1 {name=M7 W=2 L=0.15 nf=1 mult=1
 ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 60 -200 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 640 -200 0 1 {name=M9 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 600 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -60 -10 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 600 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 760 -10 0 1 {name=M11 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 600 0 0 {name=M12 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -200 0 0 {name=M12 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 900 0 0 {name=M13 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -200 0 0 {name=M13 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M14 W=1.28 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M14 W=1.28 L=0.15 nf=1 mult=1
 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=M15 W=1.28 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 90 0 0 {name=M15 W=1.28 L=0.15 nf=1 mult=1
 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 900 0 0 {name=M16 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -200 0 0 {name=M16 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1200 0 0 {name=M17 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -200 0 0 {name=M17 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1200 0 0 {name=M18 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 -200 0 0 {name=M18 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M19 W=1.28 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -20 0 0 {name=M19 W=1.28 L=0.15 nf=1 mult=1
 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M20 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 70 0 0 {name=M20 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=M21 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 160 0 0 {name=M21 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 1500 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -200 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 1500 0 0 {name=M24 W=3.36 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 -200 0 0 {name=M24 W=3.36 L=0.15 nf=1 mult=1
 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 nrd=0.0863 nrs=0.0863 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1800 0 0 {name=M25 W=3.36 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 -110 0 0 {name=M25 W=3.36 L=0.15 nf=1 mult=1
 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 nrd=0.0863 nrs=0.0863 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M26 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2200 70 0 0 {name=M26 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M27 W=1.68 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 70 0 0 {name=M27 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sae}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=side_a}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=dl}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=tail}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=side_b}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=dlb}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=out_a}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=out_b}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=side_a}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-C {lab_pin.sym} 20 270 0 0 {name=l17 lab=out_b}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=out_a}
-C {lab_pin.sym} 20 330 0 0 {name=l19 lab=side_b}
-C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-C {lab_pin.sym} 420 270 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 380 300 0 0 {name=l22 lab=out_b}
-C {lab_pin.sym} 420 330 0 0 {name=l23 lab=out_a}
-C {lab_pin.sym} 420 300 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 820 270 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 780 300 0 0 {name=l26 lab=out_a}
-C {lab_pin.sym} 820 330 0 0 {name=l27 lab=out_b}
-C {lab_pin.sym} 820 300 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} 1220 270 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=sae}
-C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=out_a}
-C {lab_pin.sym} 1220 300 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 20 570 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 600 0 0 {name=l34 lab=sae}
-C {lab_pin.sym} 20 630 0 0 {name=l35 lab=out_b}
-C {lab_pin.sym} 20 600 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} 420 570 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 380 600 0 0 {name=l38 lab=sae}
-C {lab_pin.sym} 420 630 0 0 {name=l39 lab=side_a}
-C {lab_pin.sym} 420 600 0 0 {name=l40 lab=vdd}
-C {lab_pin.sym} 820 570 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 780 600 0 0 {name=l42 lab=sae}
-C {lab_pin.sym} 820 630 0 0 {name=l43 lab=side_b}
-C {lab_pin.sym} 820 600 0 0 {name=l44 lab=vdd}
-C {lab_pin.sym} 1220 570 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 1180 600 0 0 {name=l46 lab=out_a}
-C {lab_pin.sym} 1220 630 0 0 {name=l47 lab=held}
-C {lab_pin.sym} 1220 600 0 0 {name=l48 lab=vdd}
-C {lab_pin.sym} 20 870 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} -20 900 0 0 {name=l50 lab=cleared}
-C {lab_pin.sym} 20 930 0 0 {name=l51 lab=held}
-C {lab_pin.sym} 20 900 0 0 {name=l52 lab=vdd}
-C {lab_pin.sym} 420 870 0 0 {name=l53 lab=held}
-C {lab_pin.sym} 380 900 0 0 {name=l54 lab=out_a}
-C {lab_pin.sym} 420 930 0 0 {name=l55 lab=held_a}
-C {lab_pin.sym} 420 900 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 820 870 0 0 {name=l57 lab=held_a}
-C {lab_pin.sym} 780 900 0 0 {name=l58 lab=cleared}
-C {lab_pin.sym} 820 930 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 820 900 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 1220 870 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 1180 900 0 0 {name=l62 lab=out_b}
-C {lab_pin.sym} 1220 930 0 0 {name=l63 lab=cleared}
-C {lab_pin.sym} 1220 900 0 0 {name=l64 lab=vdd}
-C {lab_pin.sym} 20 1170 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=held}
-C {lab_pin.sym} 20 1230 0 0 {name=l67 lab=cleared}
-C {lab_pin.sym} 20 1200 0 0 {name=l68 lab=vdd}
-C {lab_pin.sym} 420 1170 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 380 1200 0 0 {name=l70 lab=rst_n}
-C {lab_pin.sym} 420 1230 0 0 {name=l71 lab=cleared}
-C {lab_pin.sym} 420 1200 0 0 {name=l72 lab=vdd}
-C {lab_pin.sym} 820 1170 0 0 {name=l73 lab=cleared}
-C {lab_pin.sym} 780 1200 0 0 {name=l74 lab=out_b}
-C {lab_pin.sym} 820 1230 0 0 {name=l75 lab=cleared_a}
-C {lab_pin.sym} 820 1200 0 0 {name=l76 lab=vss}
-C {lab_pin.sym} 1220 1170 0 0 {name=l77 lab=cleared_a}
-C {lab_pin.sym} 1180 1200 0 0 {name=l78 lab=held}
-C {lab_pin.sym} 1220 1230 0 0 {name=l79 lab=cleared_b}
-C {lab_pin.sym} 1220 1200 0 0 {name=l80 lab=vss}
-C {lab_pin.sym} 20 1470 0 0 {name=l81 lab=cleared_b}
-C {lab_pin.sym} -20 1500 0 0 {name=l82 lab=rst_n}
-C {lab_pin.sym} 20 1530 0 0 {name=l83 lab=vss}
-C {lab_pin.sym} 20 1500 0 0 {name=l84 lab=vss}
-C {lab_pin.sym} 420 1470 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 380 1500 0 0 {name=l86 lab=rst_n}
-C {lab_pin.sym} 420 1530 0 0 {name=l87 lab=rst}
-C {lab_pin.sym} 420 1500 0 0 {name=l88 lab=vdd}
-C {lab_pin.sym} 820 1470 0 0 {name=l89 lab=rst}
-C {lab_pin.sym} 780 1500 0 0 {name=l90 lab=rst_n}
-C {lab_pin.sym} 820 1530 0 0 {name=l91 lab=vss}
-C {lab_pin.sym} 820 1500 0 0 {name=l92 lab=vss}
-C {lab_pin.sym} 1220 1470 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 1180 1500 0 0 {name=l94 lab=rst}
-C {lab_pin.sym} 1220 1530 0 0 {name=l95 lab=q_a}
-C {lab_pin.sym} 1220 1500 0 0 {name=l96 lab=vdd}
-C {lab_pin.sym} 20 1770 0 0 {name=l97 lab=q_a}
-C {lab_pin.sym} -20 1800 0 0 {name=l98 lab=cleared}
-C {lab_pin.sym} 20 1830 0 0 {name=l99 lab=q}
-C {lab_pin.sym} 20 1800 0 0 {name=l100 lab=vdd}
-C {lab_pin.sym} 420 1770 0 0 {name=l101 lab=q}
-C {lab_pin.sym} 380 1800 0 0 {name=l102 lab=cleared}
-C {lab_pin.sym} 420 1830 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 420 1800 0 0 {name=l104 lab=vss}
-C {lab_pin.sym} 820 1770 0 0 {name=l105 lab=q}
-C {lab_pin.sym} 780 1800 0 0 {name=l106 lab=rst}
-C {lab_pin.sym} 820 1830 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 820 1800 0 0 {name=l108 lab=vss}
-C {iopin.sym} -400 -250 0 0 {name=p1 lab=dl}
-C {iopin.sym} -400 -300 0 0 {name=p2 lab=dlb}
-C {ipin.sym} -400 -350 0 0 {name=p3 lab=sae}
-C {ipin.sym} -400 -400 0 0 {name=p4 lab=rst_n}
-C {opin.sym} -400 -450 0 0 {name=p5 lab=q}
-C {iopin.sym} -400 -500 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 -550 0 0 {name=p7 lab=vss}
+C {lab_wire.sym} 260 -150 0 0 {name=l1 sig_type=std_logic lab=out_a}
+C {lab_wire.sym} 440 -110 0 0 {name=l2 sig_type=std_logic lab=out_b}
+C {lab_wire.sym} 160 20 0 0 {name=l3 sig_type=std_logic lab=side_a}
+C {lab_wire.sym} 560 20 0 0 {name=l4 sig_type=std_logic lab=side_b}
+C {lab_wire.sym} 400 140 0 0 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 160 80 0 0 {name=l6 sig_type=std_logic lab=dl}
+C {lab_pin.sym} 540 80 2 0 {name=l7 sig_type=std_logic lab=dlb}
+C {lab_pin.sym} 290 200 0 0 {name=l8 sig_type=std_logic lab=sae}
+C {lab_pin.sym} 250 -200 2 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 450 -200 0 0 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 250 -60 2 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 450 -60 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 250 80 2 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 450 80 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 200 2 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 -200 0 0 {name=l16 sig_type=std_logic lab=sae}
+C {lab_pin.sym} 680 -200 2 0 {name=l17 sig_type=std_logic lab=sae}
+C {lab_pin.sym} -100 -10 0 0 {name=l18 sig_type=std_logic lab=sae}
+C {lab_pin.sym} 800 -10 2 0 {name=l19 sig_type=std_logic lab=sae}
+C {lab_pin.sym} 110 -200 2 0 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 590 -200 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -10 -10 2 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 710 -10 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 -120 2 0 {name=l24 sig_type=std_logic lab=held}
+C {lab_wire.sym} 1120 45 0 0 {name=l25 sig_type=std_logic lab=held_a}
+C {lab_pin.sym} 960 -200 0 0 {name=l26 sig_type=std_logic lab=out_a}
+C {lab_pin.sym} 1160 -200 0 0 {name=l27 sig_type=std_logic lab=cleared}
+C {lab_pin.sym} 1060 0 0 0 {name=l28 sig_type=std_logic lab=out_a}
+C {lab_pin.sym} 1060 90 0 0 {name=l29 sig_type=std_logic lab=cleared}
+C {lab_pin.sym} 1050 -200 2 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1250 -200 2 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1150 0 2 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1150 90 2 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 -120 2 0 {name=l34 sig_type=std_logic lab=cleared}
+C {lab_wire.sym} 1620 25 0 0 {name=l35 sig_type=std_logic lab=cleared_a}
+C {lab_wire.sym} 1620 115 0 0 {name=l36 sig_type=std_logic lab=cleared_b}
+C {lab_pin.sym} 1360 -200 0 0 {name=l37 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 1560 -200 0 0 {name=l38 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1760 -200 0 0 {name=l39 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 1560 -20 0 0 {name=l40 sig_type=std_logic lab=out_b}
+C {lab_pin.sym} 1560 70 0 0 {name=l41 sig_type=std_logic lab=held}
+C {lab_pin.sym} 1560 160 0 0 {name=l42 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 1450 -200 2 0 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1650 -200 2 0 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1850 -200 2 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1650 -20 2 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1650 70 2 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1650 160 2 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 -50 0 0 {name=l49 sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 2080 -50 2 0 {name=l50 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2050 -200 2 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2050 100 2 0 {name=l52 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 2220 -155 0 0 {name=l53 sig_type=std_logic lab=q_a}
+C {lab_pin.sym} 2160 -200 0 0 {name=l54 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2160 -110 0 0 {name=l55 sig_type=std_logic lab=cleared}
+C {lab_pin.sym} 2160 70 0 0 {name=l56 sig_type=std_logic lab=cleared}
+C {lab_pin.sym} 2360 70 0 0 {name=l57 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2250 -200 2 0 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2250 -110 2 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2250 70 2 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2450 70 2 0 {name=l61 sig_type=std_logic lab=vss}
+C {iopin.sym} -200 -460 0 0 {name=p1 lab=dl}
+C {iopin.sym} -200 -420 0 0 {name=p2 lab=dlb}
+C {ipin.sym} -200 -380 0 0 {name=p3 lab=sae}
+C {ipin.sym} -200 -340 0 0 {name=p4 lab=rst_n}
+C {opin.sym} 2500 -20 0 0 {name=p5 lab=q}
+C {iopin.sym} -40 -300 2 0 {name=p6 lab=vdd}
+C {iopin.sym} -40 300 2 0 {name=p7 lab=vss}
