@@ -10,7 +10,7 @@ CTRL_NETLIST := build/ctrl/eupcram_ctrl.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_LEAVES := precharge colmux senseamp writedriver pump
 
-.PHONY: all setup cells ctrl layout stimulus test demo signoff crossings mismatch clean
+.PHONY: all setup cells ctrl layout stimulus test demo signoff sequencer crossings mismatch clean
 
 all: cells ctrl layout
 
@@ -58,6 +58,10 @@ demo: setup all
 
 signoff: setup all
 	signoff run signoff/eupcram.toml
+
+# sequencer bench and reset test of the model in Icarus
+sequencer:
+	$(PYTHON) benches/post/sequencer.py build/sequencer
 
 # Each bench's crossing runs go to a folder of their own, so one block can be run
 # again (make crossings BENCHES="pump_levels sense") without losing the others.

@@ -67,7 +67,13 @@ signoff/eupcram.toml`, the benches named, at the corners named).
 | sequencer schedule over a pump refresh (project row) | 0 errors | 0 | schematic | tt, ss, ff | ctrl_refresh |
 | clock edges from reset release to the refresh (project row) | 512 to 519 | 515 | schematic | tt, ss, ff | ctrl_refresh |
 | model against transistors | 10 % | not built | | | |
-| sequencer bench, reset test, OpenROAD flow | | not built | | | |
+| sequencer bench around the model | 0 failures | 0 | model with the sequencer RTL, kit functional cells | none (RTL) | sequencer |
+| sequencer reset test, unknown outputs | 0 | 0 | model with the sequencer RTL, kit functional cells | none (RTL) | sequencer |
+| OpenROAD flow | | not built | | | |
+
+The two sequencer rows are from `signoff sim signoff/eupcram.toml sequencer`
+(Icarus, not yet a CI run). The testbench, its case files and the reset test
+are described in the sequencer testbench reference.
 
 The slice alone, with its four columns as load (`signoff sim
 signoff/bitslice.toml slice`, extracted slice), gives 0.680 to 0.720 over the
@@ -241,6 +247,9 @@ each, so no row uses them and CI leaves them out:
 Their last run, on the design with the pump refresh, gave 0 errors of 256 bits
 in each, with the highest unselected word line at 3.6 mV (schematic).
 
+`make sequencer` runs the sequencer testbench and its reset test in Icarus
+outside sign-off, into `build/sequencer/`.
+
 The crossings of the ranges that the sign-off corners leave out (ss hot, ff at
 1.62 V and 125 C, ff cold, and tt with high and with low passives) run outside
 CI with `make crossings`, and the mismatch records of the write trip and the
@@ -257,9 +266,9 @@ and 125 C.
 | `xschem/` | leaf cells: bitcell, precharge, colmux, pump, senseamp, writedriver, sensetimer, nand2, nor3, inv, wldriver |
 | `spice/` | hand-written levels above the leaves: column, rowdec, coldec, bitslice, eupcram |
 | `layout/` | Magic scripts of the drawn bit slice and its leaves |
-| `rtl/` | eupcram_ctrl in SystemVerilog |
+| `rtl/` | eupcram_ctrl and the real-number model eupcram_model in SystemVerilog |
 | `synth/` | Yosys script and the converter to a SPICE netlist with the kit's cells |
-| `benches/` | ngspice decks, their stimulus and their measurement scripts (`benches/post/`) |
+| `benches/` | ngspice decks, their stimulus and their measurement scripts (`benches/post/`), and the Icarus testbench and reset test of the sequencer (`benches/sequencer/`) |
 | `signoff/` | the sign-off configurations of the macro and of the drawn bit slice, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, outside CI |
 | `tests/` | tests of the measurement scripts, cases and planted faults |
