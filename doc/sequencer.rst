@@ -95,7 +95,7 @@ hexadecimal with a ``0x`` prefix.
    * - ``reset P [H]``
      - rst_n low for P periods from half period H (default 0), counted from the edge at which the line is taken up, which is the first period after the operation before it, or at once in a warm-up or refresh
    * - option ``stray``
-     - while ready is low in the operation, req is held high with every other input inverted, and it is withdrawn in the last period
+     - while ready is low in the operation, req is held high with we, addr and din inverted, and it is withdrawn in the last period
    * - option ``cut H [P]``
      - rst_n low in half period H of the operation, for P periods (default 1)
 

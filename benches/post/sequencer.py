@@ -1,9 +1,7 @@
-"""Sequencer bench and reset test of the model in Icarus.
+"""Sequencer testbench and reset test of the model in Icarus, and their figures.
 
-Compiles both with the kit's functional cell models, at unit and at zero cell
-delay, runs the bench on every case file and prints failures and
-reset_unknowns. Any compile error, crash, unfinished run or unread line exits
-non-zero with no figure.
+A compile error, a crash, a run that stops early or a log line that is not
+read exits non-zero with no figure.
 """
 
 import glob

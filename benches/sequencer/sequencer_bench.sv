@@ -467,7 +467,7 @@ module sequencer_bench;
 
     // request driver
     // A request is held until an edge with ready high captures it. A stray request
-    // has every input inverted and is withdrawn in the last period of its operation.
+    // has we, addr and din inverted and is withdrawn in the last period of its operation.
     task automatic drive();
         int index;
         if (activity == RESET_STATE || reset_fall >= 0.0) begin
