@@ -1,9 +1,11 @@
 module eupcram_model #(
     parameter real vdd = 1.8,
-    parameter real pump_ratio = 4.95,
-    parameter real return_gain = 1.034,
-    parameter real line_ff = 53.0,
-    parameter real flip_fc = 15.0,
+    parameter real pump_ratio = 4.853,
+    parameter real return_gain = 1.019,
+    parameter real line_ff = 47.29,
+    parameter real line_slope = 0.307,
+    parameter real flip_droop_fast = 0.118,
+    parameter real flip_droop_recycle = 0.094,
     parameter real access_ns = 2.95,
     parameter bit  report_writes = 1'b0
 ) (
@@ -54,8 +56,13 @@ module eupcram_model #(
     int unsigned writes;
     event write_done;
 
+    // refill of a line from level v: C_b vdd ((1 - v) + k (1 - v)^2 / 2)
+    function automatic real refill_fc(input real level);
+        return line_ff * vdd * ((1.0 - level) + line_slope * (1.0 - level) * (1.0 - level) / 2.0);
+    endfunction
+
     function automatic real fast_write_fc();
-        return line_ff * vdd + flip_fc;
+        return refill_fc(0.0) + refill_fc(1.0 - flip_droop_fast);
     endfunction
 
     initial begin
@@ -116,12 +123,15 @@ module eupcram_model #(
         recycling = writing;
     end
 
-    // precharge: Q = C_b vdd (1 - v) for the written line, plus the flip charge of the high line
+    // precharge: the written line and, in a write that flips its cell, the high line are refilled
     always @(negedge pre_n) begin
         if (rst_n === 1'b1) begin
-            for (int b = 0; b < 4; b++) begin
+            for (int b = 0; b < 4; b++) begin : refill
+                real droop;
                 real charge;
-                charge = line_ff * vdd * (1.0 - line_level[b]) + (writing[b] && flipped[b] ? flip_fc : 0.0);
+                droop = recycling[b] ? flip_droop_recycle : flip_droop_fast;
+                charge = refill_fc(line_level[b]);
+                if (writing[b] && flipped[b]) charge += refill_fc(1.0 - droop);
                 charge_fc += charge;
                 line_level[b] = 1.0;
                 if (writing[b]) begin
