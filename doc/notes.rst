@@ -410,3 +410,18 @@ faster replica. sae still fires after more than 1.1 V of split, so the timer
 has room to fire earlier, but its fixed stages, not the replica, now set its
 delay. The larger amplifier and sae driver raise the average current at tt to
 194.7 uA against the 200 uA row.
+
+Model charge with one line capacitance
+--------------------------------------
+
+The first model took C_b and a single flip charge of the high line from the
+charges of the block deck's recycling and fast writes (``model`` bench, tt,
+extracted slice). That gave C_b = 62.3 fF and a flip charge of -3.7 fC,
+although the high line visibly droops by about 0.2 V in every write. Two
+terms were missing. The high line droops less in a recycling write (0.17 V
+against 0.21 V at the start of precharge), because the shared line is already
+low when the word line opens, and the line capacitance rises towards ground,
+so a refill from the return level costs less per volt than one from 0 V. The
+model now takes each write's droop from the levels at the start of precharge
+and a line capacitance of C_b (1 + k (1 - v)), fitted to both charges, which
+gives C_b = 47.3 fF and k = 0.31 at tt.
