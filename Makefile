@@ -10,7 +10,7 @@ CTRL_NETLIST := build/ctrl/eupcram_ctrl.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_LEAVES := precharge colmux senseamp writedriver pump
 
-.PHONY: all setup cells ctrl layout stimulus test demo signoff sequencer crossings mismatch clean
+.PHONY: all setup cells ctrl layout stimulus test demo signoff sequencer crossings mismatch datasheet-sweep datasheet clean
 
 all: cells ctrl layout
 
@@ -85,6 +85,17 @@ mismatch: setup all
 	signoff sim -j $(JOBS) signoff/eupcram.toml pump_levels --corner tt --samples 30 --out build/mismatch/pump_levels
 	$(PYTHON) tools/sample_stats.py build/mismatch/write_trip/spec/write_trip ss trip_mv:low
 	$(PYTHON) tools/sample_stats.py build/mismatch/pump_levels/spec/pump_levels tt share_6:high return_6:low
+
+# Read access at ss over the supply and temperature range, for the datasheet.
+datasheet-sweep: setup all
+	signoff sim -j $(JOBS) signoff/eupcram.toml read --corner ss --at vdd=1.62,1.8,1.98 --at temp=-40,25,125 \
+	    --out build/datasheet/read_sweep
+
+# The datasheet plots, from a whole signoff run of signoff/eupcram.toml and the sweep above.
+DATASHEET_RUN ?= build/signoff/eupcram
+
+datasheet: setup cells layout
+	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_RUN) build/datasheet/read_sweep
 
 clean:
 	rm -rf build spec
