@@ -55,7 +55,13 @@ write's charge is therefore Q(0) + Q(1 - h_fast) for a fast write and
 Q(r) + Q(1 - h_recycle) for a recycling write, with no droop term where the
 cell keeps its value. The droop is smaller in a recycling write, because the
 shared line is already low when the word line opens, so the cell flips sooner.
-Each write's ratio is its charge over that of a fast write that flips its
+The four columns of a bit also draw from the precharge supply while they are
+not written, as a current I_leak each. At ff, 1.98 V, 125 C this is leakage
+through the cells and the precharge devices (56 nA). At tt and ss the charge that
+the precharge gates couple back is larger, and I_leak is a little below zero
+(-0.15 nA and -1.1 nA). A write of n clock periods T therefore adds
+4 I_leak n T to its charge, with n = 4 for a recycling write and 2 for a fast
+write. Each write's ratio is its charge over that of a fast write that flips its
 cell.
 
 Parameters
@@ -68,18 +74,21 @@ simulation at another corner takes the figures that the bench prints there.
 Parameter            Default Meaning
 ==================== ======= ==========================================================
 vdd                  1.8     supply (V)
-pump_ratio           4.853   a, share equation
-return_gain          1.019   g, return level over the capacitor level
-line_ff              47.29   C_b at vdd (fF)
-line_slope           0.307   k, rise of the line capacitance towards ground
-flip_droop_fast      0.118   h of a fast write, fraction of vdd
-flip_droop_recycle   0.094   h of a recycling write, fraction of vdd
-access_ns            2.95    dout after the capturing edge (ns)
+pump_ratio           4.835   a, share equation
+return_gain          1.018   g, return level over the capacitor level
+line_ff              48.01   C_b at vdd (fF)
+line_slope           0.275   k, rise of the line capacitance towards ground
+flip_droop_fast      0.115   h of a fast write, fraction of vdd
+flip_droop_recycle   0.093   h of a recycling write, fraction of vdd
+column_leak_na       -0.15   I_leak, current of one unwritten column from the precharge supply (nA)
+period_ns            5.0     T, clock period of the leakage term (ns)
+access_ns            3.3     dout after the capturing edge (ns)
 report_writes        0       prints one line for each bit of each write
 ==================== ======= ==========================================================
 
-``access_ns`` defaults to the read access of the macro at ss, 1.62 V, 125 C,
-the slowest case, so ``dout`` is settled before the next edge at every corner.
+``access_ns`` defaults to the slowest read access of the macro over its range
+(3.28 ns at ss, 1.62 V, -40 C, extracted slice), so ``dout`` is settled in the
+model no earlier than in the macro.
 
 Charge outputs
 --------------
@@ -109,14 +118,16 @@ Model bench
 The ``model`` bench (``benches/model/run.py``) runs at each corner in three
 steps, on the extracted bit slice and the kit's models:
 
-#. The block deck ``benches/model/pump.sp`` drives the slice with one column
-   through reset, the two warm-up shares, a fast write that sets the cell, six
+#. The block deck ``benches/model/pump.sp`` drives the slice with one written
+   column and three idle ones through reset, the two warm-up shares, a fast write that sets the cell, six
    recycling writes of alternating data and two fast writes. From the last
    recycling write on each line it takes the share level s, the level r and
    the high line's level at the start of precharge, and the charge from the
    precharge supplies. The fast writes give the same levels and charge.
-   Then x = r/2, a = (1 - s)/(s - x), g = r/s, h is one less the high line's
-   level, and the charges of the two writes give C_b and k.
+   Then x = r/2, a = (1 - s)/(s - x), g = r/s, and h is one less the high
+   line's level. The idle columns, metered together, give I_leak. The written
+   column's own leakage over each write is taken off its charge, and the two
+   charges that remain give C_b and k. A k outside 0 to 1 fails the bench.
 #. The model runs in Icarus over the slice traffic, fed through its ports at
    200 MHz with the capturing edges of the transistor run.
 #. The slice deck (``benches/slice.sp``) runs on the same traffic.

@@ -425,3 +425,19 @@ so a refill from the return level costs less per volt than one from 0 V. The
 model now takes each write's droop from the levels at the start of precharge
 and a line capacitance of C_b (1 + k (1 - v)), fitted to both charges, which
 gives C_b = 47.3 fF and k = 0.31 at tt.
+
+Model slope taking up the idle columns
+--------------------------------------
+
+The block deck of the model bench first had one column, with the other three
+mux inputs on a precharge device and 6 fF each. The transistor run of the
+slice meters four real columns, and at ff, 1.98 V, 125 C each unwritten column
+draws 56 nA, about 4.5 fC over a recycling write. The fit of k took that charge
+up, so k fell from 0.27 at tt to 0.04 at ff, and nothing bounded it. The block
+deck now carries the three idle columns, metered together, the model adds the
+charge of four columns over each write's periods, and a k outside 0 to 1 fails
+the bench. At ff the model's ratio then moved from 0.6936 to 0.7066 against
+0.7069 on the transistors, and its first write from 0.560 to 0.575 against
+0.576 (``model`` bench, extracted slice). At tt and ss the unwritten columns
+draw slightly less than nothing over a write, because the precharge gates
+couple charge back, and the model keeps that sign.

@@ -5,10 +5,12 @@ The sequencer (``rtl/eupcram_ctrl.sv``) is verified in Icarus Verilog inside
 the real-number model of the macro, which instantiates it as ``sequencer``. The
 kit cells that the sequencer instantiates are simulated from the PDK's own
 Verilog models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with ``FUNCTIONAL``
-defined). Every run is made twice, once with the kit's unit delay of 1 ns on
-each latch and clock gate (``UNIT_DELAY=#1``) and once with no cell delay, so
-that neither an ordering race nor a delay hides a fault. The figures of both
-are added.
+defined). Every run is made twice, once with the kit's unit delay of 1 ns
+(``UNIT_DELAY=#1``) and once with no cell delay, so that neither an ordering
+race nor a delay hides a fault. The figures of both are added. Note that the
+kit's functional models put the unit delay on the input latches (dlrtn) only.
+The clock gates (dlclkp) and the flip-flops of the RTL switch with no delay in
+both runs.
 
 Two tops are compiled. ``benches/sequencer/sequencer_bench.sv`` drives
 operations from a case file and checks every output against a reference of

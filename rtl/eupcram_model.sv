@@ -1,12 +1,14 @@
 module eupcram_model #(
     parameter real vdd = 1.8,
-    parameter real pump_ratio = 4.853,
-    parameter real return_gain = 1.019,
-    parameter real line_ff = 47.29,
-    parameter real line_slope = 0.307,
-    parameter real flip_droop_fast = 0.118,
-    parameter real flip_droop_recycle = 0.094,
-    parameter real access_ns = 2.95,
+    parameter real pump_ratio = 4.835,
+    parameter real return_gain = 1.018,
+    parameter real line_ff = 48.01,
+    parameter real line_slope = 0.275,
+    parameter real flip_droop_fast = 0.115,
+    parameter real flip_droop_recycle = 0.093,
+    parameter real column_leak_na = -0.15,
+    parameter real period_ns = 5.0,
+    parameter real access_ns = 3.3,
     parameter bit  report_writes = 1'b0
 ) (
     input  logic       clk,
@@ -61,8 +63,13 @@ module eupcram_model #(
         return line_ff * vdd * ((1.0 - level) + line_slope * (1.0 - level) * (1.0 - level) / 2.0);
     endfunction
 
+    // the bit's four columns leak over the periods of a write
+    function automatic real leak_fc(input int periods);
+        return 4 * column_leak_na * periods * period_ns * 1e-3;
+    endfunction
+
     function automatic real fast_write_fc();
-        return refill_fc(0.0) + refill_fc(1.0 - flip_droop_fast);
+        return refill_fc(0.0) + refill_fc(1.0 - flip_droop_fast) + leak_fc(2);
     endfunction
 
     initial begin
@@ -132,6 +139,7 @@ module eupcram_model #(
                 droop = recycling[b] ? flip_droop_recycle : flip_droop_fast;
                 charge = refill_fc(line_level[b]);
                 if (writing[b] && flipped[b]) charge += refill_fc(1.0 - droop);
+                if (writing[b]) charge += leak_fc(recycling[b] ? 4 : 2);
                 charge_fc += charge;
                 line_level[b] = 1.0;
                 if (writing[b]) begin

@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
@@ -53,6 +54,30 @@ def test_parameters_of_an_ideal_pump():
 def test_parameters_refuse_bad_levels(arguments):
     with pytest.raises(waves.MeasureError):
         blocks.parameters(*arguments, VDD)
+
+
+def test_parameters_refuse_a_slope_out_of_range():
+    # a recycling write this close to a fast one needs a negative slope
+    recycle, fast = block_charges(50.0, 0.3, 0.3, 0.3, 0.92, 0.9)
+    with pytest.raises(waves.MeasureError):
+        blocks.parameters(0.3, 0.3, 0.92, 0.9, recycle * 1.2, fast, VDD)
+
+
+def idle_table(current_na):
+    # the idle meter reads negative while its columns draw from vpre
+    time = np.linspace(0, 100e-9, 1001)
+    return {"time": time, "i(vvpre_idle)": np.full_like(time, -blocks.IDLE_COLUMNS * current_na * 1e-9)}
+
+
+def test_column_leak_known_answer():
+    slots = [schedule.Slot(schedule.Op("recycle"), 10e-9), schedule.Slot(schedule.Op("fast"), 40e-9)]
+    assert blocks.column_leak(idle_table(61.0), slots) == pytest.approx(61.0, rel=1e-6)
+
+
+def test_column_leak_refuses_a_supply_that_delivers():
+    slots = [schedule.Slot(schedule.Op("fast"), 40e-9)]
+    with pytest.raises(waves.MeasureError):
+        blocks.column_leak(idle_table(-500.0), slots)
 
 
 def model_text(ops, charges, requests=None, refused=0):
@@ -173,7 +198,7 @@ def test_model_of_an_ideal_pump(tmp_path):
     # a = 5 with no droop and a linear line: the converged ratio is 1 - 2a / (4 + 5a) = 0.655
     a = 5.0
     parameters = {"pump_ratio": a, "return_gain": 2 * a / (4 + a), "line_ff": 40.0, "line_slope": 0.0,
-                  "flip_droop_fast": 0.0, "flip_droop_recycle": 0.0}
+                  "flip_droop_fast": 0.0, "flip_droop_recycle": 0.0, "column_leak_na": 0.0}
     found = run.model_run(str(tmp_path), parameters, schedule.slice_traffic(), VDD)
     assert found["ratio"] == pytest.approx(1 - 2 * a / (4 + 5 * a), abs=0.001)
     assert found["fast_fc"] == pytest.approx(40.0 * VDD)

@@ -9,7 +9,7 @@ T {M2, M4: return switches, small for recycle line charge} 160 -375 0 0 0.2 0.2 
 T {M3: charges C1 alone with its source at the share level} 160 -350 0 0 0.2 0.2 {}
 T {M5: carries the share current of C2 to vss} 160 -325 0 0 0.2 0.2 {}
 T {M6 to M8: clear, used at reset and refresh only, minimum} 160 -300 0 0 0.2 0.2 {}
-T {C1: 8 um square for a near 7 with two warm-up shares,} 640 -400 0 0 0.2 0.2 {}
+T {C1: 8 um square, a near 5 against the drawn line (7 against the schematic estimate),} 640 -400 0 0 0.2 0.2 {}
 T {bottom plate on vss so its parasitic is shorted} 640 -375 0 0 0.2 0.2 {}
 T {C2: as C1, bottom plate on out so its parasitic} 640 -350 0 0 0.2 0.2 {}
 T {charge stays with the line} 640 -325 0 0 0.2 0.2 {}

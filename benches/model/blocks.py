@@ -13,6 +13,8 @@ import waves  # noqa: E402
 # controls that the block deck drives, out of the slice's
 CONTROLS = ["rst_n", "pre_n", "wen", "share", "recycle", "clear", "d", "sel0", "sel_n0", "wl0"]
 METERS = ["vvpre_c0", "vvpre_dl"]
+IDLE_METER = "vvpre_idle"
+IDLE_COLUMNS = 3
 
 
 def pump_traffic():
@@ -77,6 +79,8 @@ def parameters(share, returned, recycle_high, fast_high, recycle_fc, fast_fc, vd
     square = [refill(0, 1) + refill(fast_high, 1) - linear[0], refill(returned, 1) + refill(recycle_high, 1) - linear[1]]
     ratio = recycle_fc / fast_fc
     slope = (ratio * linear[0] - linear[1]) / (square[1] - ratio * square[0])
+    if not 0 <= slope <= 1:
+        raise waves.MeasureError(f"line capacitance slope {slope:g} is outside 0 to 1")
     level = returned / 2
     return {
         "share_level": share,
@@ -90,16 +94,38 @@ def parameters(share, returned, recycle_high, fast_high, recycle_fc, fast_fc, vd
     }
 
 
+def column_leak(table, slots):
+    """Charge that one idle column draws over the given windows, as a current in nA.
+    At tt and ss the precharge gates' coupling outweighs the leakage, so the figure
+    can be a little below zero. It is kept as it is, because the transistor run
+    meters the same charge."""
+    charges = [charge.supply_charge(table, IDLE_METER, slot.edge, slot.end) for slot in slots]
+    spans = [slot.end - slot.edge for slot in slots]
+    leak = sum(charges) / (IDLE_COLUMNS * sum(spans)) * 1e9
+    if not -100 < leak < 1e4:
+        raise waves.MeasureError(f"idle columns leak {leak:g} nA each")
+    return leak
+
+
 def measure(table, ops, vdd):
-    """Model parameters and the block's own steady ratio from a run of the block deck."""
+    """Model parameters and the block's own steady ratio from a run of the block deck.
+    The written column's own leakage is taken off each write before the fit, because
+    the model adds the leakage of all four columns by itself."""
     recycling, fast = steady_writes(ops)
+    leak = column_leak(table, recycling + fast)
+
+    def refill_fc(slot):
+        return (precharge_charge(table, slot) - leak * 1e-9 * (slot.end - slot.edge)) * 1e15
+
     shares = [charge.levels(table, slot, vdd)[0] for slot in recycling]
     recycle_lines = [precharge_levels(table, slot, vdd) for slot in recycling]
     fast_lines = [precharge_levels(table, slot, vdd) for slot in fast]
-    recycle_fc = float(np.mean([precharge_charge(table, slot) for slot in recycling])) * 1e15
-    fast_fc = float(np.mean([precharge_charge(table, slot) for slot in fast])) * 1e15
+    recycle_fc = float(np.mean([refill_fc(slot) for slot in recycling]))
+    fast_fc = float(np.mean([refill_fc(slot) for slot in fast]))
     figures = parameters(float(np.mean(shares)), float(np.mean([low for low, _ in recycle_lines])),
                          float(np.mean([high for _, high in recycle_lines])),
                          float(np.mean([high for _, high in fast_lines])), recycle_fc, fast_fc, vdd)
-    figures["block_ratio"] = recycle_fc / fast_fc
+    figures["column_leak_na"] = leak
+    figures["block_ratio"] = (float(np.mean([precharge_charge(table, slot) for slot in recycling]))
+                              / float(np.mean([precharge_charge(table, slot) for slot in fast])))
     return figures

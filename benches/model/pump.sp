@@ -2,7 +2,7 @@ eupcram pump on the bit slice with one column, warm-up, recycling writes and fas
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/bitslice.spice
 
-* supplies, one precharge source for the column, one for the data lines, one for the idle inputs
+* supplies, one precharge source for the written column, one for the data lines, one for the idle columns
 vvdd vdd 0 pwl(0 0 1n {vdd})
 vvbench vbench 0 pwl(0 0 1n {vdd})
 vvslice vslice 0 pwl(0 0 1n {vdd})
@@ -35,13 +35,14 @@ xwordload_0_2 vdd vdd wl0 vdd 0 bitcell
 xwordload_0_3 vdd vdd wl0 vdd 0 bitcell
 cwire_wl0 wl0 0 8f
 
-* column 0 written, the other three mux inputs held precharged and deselected
+* column 0 written
 xcolumn_0 bl_0 br_0 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n vpre_c0 vdd 0 column
-xidle blu bru pre_n vpre_idle precharge
-cidle_bl blu 0 6f
-cidle_br bru 0 6f
+* the other three columns, never opened, metered together for their leakage
+xcolumn_1 bl_1 br_1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n vpre_idle vdd 0 column
+xcolumn_2 bl_2 br_2 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n vpre_idle vdd 0 column
+xcolumn_3 bl_3 br_3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n vpre_idle vdd 0 column
 
-xslice bl_0 br_0 blu bru blu bru blu bru
+xslice bl_0 br_0 bl_1 br_1 bl_2 br_2 bl_3 br_3
 + sel0 0 0 0 sel_n0 vbench vbench vbench d wen share_line recycle_line clear_line pre_n sae rst_n q
 + vslice vpre_dl 0 bitslice
 
@@ -51,7 +52,7 @@ cload q 0 10f
 
 .include $ROOT/benches/stimulus/pump.inc
 .save v(share_line) v(recycle_line) v(pre_n) v(wen) v(d) v(wl0) v(bl_0) v(br_0)
-.save v(xslice.dl) v(xslice.dlb) i(vvpre_c0) i(vvpre_dl)
+.save v(xslice.dl) v(xslice.dlb) i(vvpre_c0) i(vvpre_dl) i(vvpre_idle)
 * tight charge tolerance, as in the slice bench, because the default moves a write's charge by 1 %
 .options chgtol=1e-16
 .control

@@ -149,7 +149,7 @@ def model_run(folder, parameters, ops, vdd):
     traffic = write(os.path.join(place, "traffic.txt"), traffic_file(ops))
     defines = {"VDD": vdd, "PUMP_RATIO": parameters["pump_ratio"], "RETURN_GAIN": parameters["return_gain"],
                "LINE_FF": parameters["line_ff"], "LINE_SLOPE": parameters["line_slope"], "FLIP_DROOP_FAST": parameters["flip_droop_fast"],
-               "FLIP_DROOP_RECYCLE": parameters["flip_droop_recycle"]}
+               "FLIP_DROOP_RECYCLE": parameters["flip_droop_recycle"], "COLUMN_LEAK_NA": parameters["column_leak_na"]}
     # the kit's cell models need FUNCTIONAL, and UNIT_DELAY gives their latches and flops 1 ns
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", f'-DTRAFFIC="{traffic}"',
                *(f"-D{name}={value:.9g}" for name, value in defines.items()),

@@ -21,7 +21,7 @@ module testbench;
     eupcram_model #(
         .vdd(`VDD), .pump_ratio(`PUMP_RATIO), .return_gain(`RETURN_GAIN),
         .line_ff(`LINE_FF), .line_slope(`LINE_SLOPE), .flip_droop_fast(`FLIP_DROOP_FAST),
-        .flip_droop_recycle(`FLIP_DROOP_RECYCLE), .report_writes(1'b1)
+        .flip_droop_recycle(`FLIP_DROOP_RECYCLE), .column_leak_na(`COLUMN_LEAK_NA), .report_writes(1'b1)
     ) macro (.*);
 
     // 200 MHz clock
