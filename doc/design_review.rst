@@ -281,3 +281,74 @@ Found sound in that review: the pump equations (a = 7 gives a steady ratio of
 parallel share and series return, the settling at ss, the node range below
 vdd + 0.2 V, steer during reads, a data change between writes, a mode change
 between writes and a reset in the middle of an operation.
+
+Review of the model, the sequencer bench and the sheets
+-------------------------------------------------------
+
+A review given only the specification, the plan and the landed sources read the model, its bench, the sequencer bench, the reset test, the planted faults and the redrawn sheets, ran the model bench at ff and the sequencer bench on copies of the tree, and netlisted every sheet. The read access range was found in the datasheet sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The model's block deck metered one column, while the slice run meters
+       four. At ff, 1.98 V, 125 C the three idle columns draw 4.9 fC over a
+       recycling write, and the fit of the line slope k took that up (0.04 at
+       ff against 0.31 at tt), with nothing bounding it.
+     - medium
+     - The block deck carries the three idle columns on a meter of their own,
+       the model adds four columns' charge over each write's periods, and a k
+       outside 0 to 1 fails the bench.
+     - ``model`` bench at tt, ss, ff and fs after the change (design notes)
+   * - 27
+     - The agreement figure is set mostly by the fit, because k is solved so
+       that the model's steady write matches the block deck's, and the worst
+       write is a steady one. The first write after the warm-up is not fitted.
+     - low
+     - The bench prints ``model_first_ratio`` beside
+       ``transistor_first_ratio``. The model's first write is lower by 2.1 % at
+       tt and by 7.6 % and 8.6 % at ss and fs. The cause is not traced.
+     - pending ``model_first_write``
+   * - 28
+     - The planted pump fault was checked by one run only, and its margin is
+       about 0.01.
+     - low
+     - The faulted model gives 0.7101 at tt against the 0.7 row (0.6846 without
+       it), from a patched copy rebuilt with make cells layout. Both capacitors
+       are halved, as one halved capacitor gave 0.6996 and passed.
+     - [[fault]] ``pump_half_capacitors.patch`` in the sign-off run
+   * - 29
+     - No case holds a request across a reset or its release.
+     - low
+     - None yet. One directed run across a release and across a reset with a
+       request standing behaved as the plan says, at both delay settings.
+     - sequencer bench (not in its cases)
+   * - 30
+     - The sequencer bench's reference opens the input latches in three periods
+       where ready is low, as the sequencer does, so the bench cannot see a
+       departure from the plan there.
+     - low
+     - None. The design notes record the open latches as harmless, because no
+       request is captured in those periods.
+     - sequencer bench
+   * - 31
+     - The sequencer documentation put the unit delay on every latch and clock
+       gate, but the kit's functional clock gates have no delay.
+     - low
+     - The text now says that only the input latches take the unit delay.
+     - sequencer reference
+   * - 32
+     - The read access meets its row at ss, 1.62 V, 125 C, but is 3.10 ns at 25
+       C and 3.28 ns at -40 C at ss, 1.62 V.
+     - medium
+     - None in the circuit. The datasheet gives 3.28 ns, the model's access
+       defaults to 3.3 ns, and the range is a pending row.
+     - ``make datasheet-sweep``, pending ``read_access_range``
+
+Found sound in that review: the model's equations against the plan's pump budget, parameters passed from the block run at the bench's own corner, the transistor run inside the bench on the same traffic and ratio definition, the failure paths of both benches, every case that the specification lists for the sequencer, a reset test that sees an X, all three faults applying to the current sources, and the eleven sheets, whose netlists are unchanged and whose topology reads on the sheet.
