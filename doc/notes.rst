@@ -410,3 +410,30 @@ faster replica. sae still fires after more than 1.1 V of split, so the timer
 has room to fire earlier, but its fixed stages, not the replica, now set its
 delay. The larger amplifier and sae driver raise the average current at tt to
 194.7 uA against the 200 uA row.
+
+Clock tree refused the kept cells
+---------------------------------
+
+The first run of the stock flow stopped in the clock tree step with ODB-0370,
+because the cells that the RTL instantiates were set dont_touch before the
+floorplan and the tree builder could not connect its buffers to their clock
+pins. They are now released before the tree and set dont_touch again after it.
+The repair after the tree then stopped with ODB-0445, which the tree's
+``-apply_ndr none`` avoids.
+
+Divider clocks that never finished timing
+-----------------------------------------
+
+A generated clock on the first divider output, with the register's own clock
+pin as its source, left OpenSTA searching for minutes without a result. Each
+stage's clock now takes the pin that defines its master as its source (the
+clk port for the first stage, the previous stage's output for the others),
+and timing finishes in under a second.
+
+Kept cells without supplies in the routed netlist
+-------------------------------------------------
+
+``write_cdl`` on the final database left the supply pins of every kept cell
+unconnected, because the flow's ``global_connect`` skips dont_touch
+instances. ``flow/write_cdl.tcl`` clears dont_touch and connects the supplies
+again before the netlist is written.

@@ -26,3 +26,6 @@ X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
 .subckt sky130_fd_sc_hd__odd_1 A VGND VNB VPB VPWR X
 X0 A X VGND VNB VPB VPWR missing_block
 .ends
+
+.subckt sky130_fd_sc_hd__tapvpwrvgnd_1 VGND VPWR
+.ends

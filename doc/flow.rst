@@ -1,0 +1,93 @@
+Sequencer flow
+==============
+
+The sequencer ``eupcram_ctrl`` is taken from its RTL to a routed layout by the
+stock OpenROAD flow scripts on sky130hd, with ``flow/run_flow.sh OUT``. Every
+file of a run is written under ``OUT``. ``make ctrl`` runs it in
+``build/ctrl/flow`` and writes ``build/ctrl/eupcram_ctrl.spice`` from the
+routed result, and the ``flow`` bench of ``signoff/eupcram.toml`` runs it in
+its own folder and prints its figures.
+
+Settings
+--------
+
+===========================  ==============================================================
+Setting                      Value
+===========================  ==============================================================
+clock                        clk, 5 ns (200 MHz)
+corners repaired             slow (ss_100C_1v60) and fast (ff_n40C_1v95)
+derate                       0.95 early, 1.05 late, on cells and nets, in the SDC
+``CORE_UTILIZATION``         40 %
+``HOLD_SLACK_MARGIN``        0.1 ns
+``SETUP_SLACK_MARGIN``       0.05 ns
+``OR_SEED``                  1
+``BUFFER_PORTS_ARGS``        ``-inputs``; the outputs have the RTL's own sized drivers
+``CTS_ARGS``                 ``-apply_ndr none -delay_buffer_derate 0`` besides the defaults
+``SKIP_CTS_REPAIR_TIMING``   1; timing is repaired in ``flow/post_cts.tcl``
+===========================  ==============================================================
+
+The 44 cells that the RTL instantiates (input latches, clock gates, reset gates
+and output drivers) are set dont_touch before the floorplan and kept through
+synthesis, placement and routing. The clock tree builder refuses to connect to
+a dont_touch instance, so they are released for the tree alone and set again
+before the repair that follows it.
+
+Constraints
+-----------
+
+Inputs arrive 0.5 ns after a rising edge at the earliest and 1 ns before the
+next one at the latest, driven by ``sky130_fd_sc_hd__buf_2`` as in the
+benches. ready and clear are budgeted 1 ns before the next rising edge. a and d
+may settle up to 0.5 ns after the rising edge, because the pulses that use
+them reach the array behind the tree and the clock gates. The pulses (pre_n,
+col_en, wl_en, wen, share, recycle, rd) carry the clock to the array with no
+register to capture them, so each is bounded to the half period that starts
+it.
+
+=======================================  ==================================================
+Exception                                Reason
+=======================================  ==================================================
+false path from rst_n to the pulses      reset turns a running pulse off at once, and is
+                                         released when no pulse runs
+generated clocks ``divider_0`` to        created after the tree, because the tree builder
+``divider_8`` on the divider outputs     fails on a clock at a divider's own output
+divided clocks asynchronous to clk       refresh_due reaches clk through a two-flop
+                                         synchroniser, and its reset and the later stages'
+                                         reset release are far from their clock edges
+=======================================  ==================================================
+
+Each stage's generated clock takes as its source the pin that defines its
+master (the clk port, then the previous stage's output), because OpenSTA does
+not finish the latency search when the source is a register's own clock pin.
+
+Figures
+-------
+
+The figures are read from the flow's own reports. Slacks are those of the
+final routed design with the flow's extracted SPEF, timed with one corner's
+Liberty at a time. The derate is measured on the first divider stage, as the
+ratio of its clock-to-D delay with and without the derate.
+
+The run of ``make ctrl`` gave the following (4 threads, 78 s wall and 121 s
+CPU).
+
+======================  ==========
+Figure                  Result
+======================  ==========
+violations              0
+derate_pct              5
+slow_setup_ns           -0.611
+slow_hold_ns            -1.031
+fast_setup_ns           0.000
+fast_hold_ns            0.042
+slow_power_uw           752
+fast_power_uw           1080
+======================  ==========
+
+The slow corner is not met. The worst setup path is the pre_n pulse from the
+busy register, whose clock arrives 1.24 ns late at the slow corner behind
+five tree buffers, and the repair cannot shorten a clock path. The fast setup
+slack of zero is a latch that borrows time. The routed netlist has the tree's
+and the repair's buffers and one capacitor to vss for each net, with the net's
+total capacitance from the SPEF. Tap and fill cells are left out, because the
+kit's subcircuits of them hold no device.

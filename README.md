@@ -258,7 +258,7 @@ and 125 C.
 | `spice/` | hand-written levels above the leaves: column, rowdec, coldec, bitslice, eupcram |
 | `layout/` | Magic scripts of the drawn bit slice and its leaves |
 | `rtl/` | eupcram_ctrl in SystemVerilog |
-| `synth/` | Yosys script and the converter to a SPICE netlist with the kit's cells |
+| `flow/` | the stock OpenROAD flow of eupcram_ctrl (script, configuration, SDC, hooks), its figures and the converter of the routed netlist to SPICE with the kit's cells |
 | `benches/` | ngspice decks, their stimulus and their measurement scripts (`benches/post/`) |
 | `signoff/` | the sign-off configurations of the macro and of the drawn bit slice, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, outside CI |
