@@ -91,3 +91,17 @@ slack of zero is a latch that borrows time. The routed netlist has the tree's
 and the repair's buffers and one capacitor to vss for each net, with the net's
 total capacitance from the SPEF. Tap and fill cells are left out, because the
 kit's subcircuits of them hold no device.
+
+The routed netlist was simulated in three benches, once each.
+
+===========================  ===========  ==========================================  ========
+Bench                        Corner       Result                                      CPU
+===========================  ===========  ==========================================  ========
+ctrl_smoke                   tt           0 errors, clk to word line 0.849 ns         5.4 min
+read                         ss, 125 C    access 3.807 ns (limit 3), word line 1.940  3.3 min
+===========================  ===========  ==========================================  ========
+
+The read access misses its 3 ns row with the routed sequencer, against
+2.946 ns with the synthesised one. The clock reaches the access gate through
+the tree root and two buffers that the repair put on the clock as data, and
+the access pulse passes a tree buffer of its own before the word-line gate.
