@@ -99,6 +99,7 @@ Bench                        Corner       Result                                
 ===========================  ===========  ==========================================  ========
 ctrl_smoke                   tt           0 errors, clk to word line 0.849 ns         5.4 min
 read                         ss, 125 C    access 3.807 ns (limit 3), word line 1.940  3.3 min
+ctrl_refresh                 tt           not finished in its 30 minutes, no figure   30 min
 ===========================  ===========  ==========================================  ========
 
 The read access misses its 3 ns row with the routed sequencer, against
