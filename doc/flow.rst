@@ -86,7 +86,9 @@ fast_power_uw           1080
 
 The slow corner is not met. The worst setup path is the pre_n pulse from the
 busy register, whose clock arrives 1.24 ns late at the slow corner behind
-five tree buffers, and the repair cannot shorten a clock path. The fast setup
+five tree buffers, and the repair cannot shorten a clock path. The worst hold path is the
+removal of rst_n at the same register, whose clock arrives later than the
+earliest release. The fast setup
 slack of zero is a latch that borrows time. The routed netlist has the tree's
 and the repair's buffers and one capacitor to vss for each net, with the net's
 total capacitance from the SPEF. Tap and fill cells are left out, because the
