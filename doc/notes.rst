@@ -441,3 +441,30 @@ the bench. At ff the model's ratio then moved from 0.6936 to 0.7066 against
 0.576 (``model`` bench, extracted slice). At tt and ss the unwritten columns
 draw slightly less than nothing over a write, because the precharge gates
 couple charge back, and the model keeps that sign.
+
+Clock tree refused the kept cells
+---------------------------------
+
+The first run of the stock flow stopped in the clock tree step with ODB-0370,
+because the cells that the RTL instantiates were set dont_touch before the
+floorplan and the tree builder could not connect its buffers to their clock
+pins. They are now released before the tree and set dont_touch again after it.
+The repair after the tree then stopped with ODB-0445, which the tree's
+``-apply_ndr none`` avoids.
+
+Divider clocks that never finished timing
+-----------------------------------------
+
+A generated clock on the first divider output, with the register's own clock
+pin as its source, left OpenSTA searching for minutes without a result. Each
+stage's clock now takes the pin that defines its master as its source (the
+clk port for the first stage, the previous stage's output for the others),
+and timing finishes in under a second.
+
+Kept cells without supplies in the routed netlist
+-------------------------------------------------
+
+``write_cdl`` on the final database left the supply pins of every kept cell
+unconnected, because the flow's ``global_connect`` skips dont_touch
+instances. ``flow/write_cdl.tcl`` clears dont_touch and connects the supplies
+again before the netlist is written.
