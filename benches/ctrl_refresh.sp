@@ -67,7 +67,9 @@ cd_0 d_0 0 15f
 set num_threads=1
 save clk rst_n pre_n col_en wl_en wen share recycle clear rd ready vddl i(vvddl)
 * 522 periods after reset release. The step bound keeps the flip-flops' inner nodes resolved:
-* with 1 ns or 0.5 ns the divider miscounted in simulation (doc/notes.rst)
+* with 1 ns or 0.5 ns the divider miscounted in simulation (doc/notes.rst). Gear integration
+* gives the same figures as the trapezoidal rule here in a fifth less time.
+option method=gear
 tran 20p 2625n 0 0.2n
 set wr_singlescale
 set wr_vecnames

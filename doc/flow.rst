@@ -3,10 +3,14 @@ Sequencer flow
 
 The sequencer ``eupcram_ctrl`` is taken from its RTL to a routed layout by the
 stock OpenROAD flow scripts on sky130hd, with ``flow/run_flow.sh OUT``. Every
-file of a run is written under ``OUT``. ``make ctrl`` runs it in
-``build/ctrl/flow`` and writes ``build/ctrl/eupcram_ctrl.spice`` from the
-routed result, and the ``flow`` bench of ``signoff/eupcram.toml`` runs it in
-its own folder and prints its figures.
+file of a run is written under ``OUT``. The ``flow`` bench of
+``signoff/eupcram.toml`` runs it in its own folder and prints its figures.
+``make routed`` runs it in ``build/ctrl/flow`` and writes
+``build/ctrl/eupcram_ctrl_routed.spice`` from the routed result, for the macro
+benches to be run on it with ``-D ctrl_netlist=build/ctrl/eupcram_ctrl_routed.spice``.
+The sign-off benches simulate the synthesised netlist of ``make ctrl``, because
+the routed clock tree takes the average current over its row (see the design
+notes).
 
 Settings
 --------
@@ -22,27 +26,37 @@ derate                       0.95 early, 1.05 late, on cells and nets, in the SD
 ``SETUP_SLACK_MARGIN``       0.05 ns
 ``OR_SEED``                  1
 ``BUFFER_PORTS_ARGS``        ``-inputs``; the outputs have the RTL's own sized drivers
-``CTS_ARGS``                 ``-apply_ndr none -delay_buffer_derate 0`` besides the defaults
+``CTS_ARGS``                 ``-clk_nets clk -no_insertion_delay``, clkbuf_8 only,
+                             ``-apply_ndr none -delay_buffer_derate 0``
 ``SKIP_CTS_REPAIR_TIMING``   1; timing is repaired in ``flow/post_cts.tcl``
 ===========================  ==============================================================
 
-The 44 cells that the RTL instantiates (input latches, clock gates, reset gates
-and output drivers) are set dont_touch before the floorplan and kept through
-synthesis, placement and routing. The clock tree builder refuses to connect to
-a dont_touch instance, so they are released for the tree alone and set again
-before the repair that follows it.
+The tree is built on clk alone. By default the tree builder also takes every
+gated net below the clock gates (the column, word-line and access pulses and
+the input latches' enable) as a clock net of its own and puts a tree in each
+pulse's path. It also inserts delay buffers to balance the clock gates
+against the registers. Both are turned off, so the tree is a root buffer and
+two leaf buffers.
+
+The 45 cells that the RTL instantiates (input latches and their gate, clock
+gates, reset gates and output drivers) are set dont_touch before the
+floorplan and kept through synthesis, placement and routing. The clock tree
+builder refuses to connect to a dont_touch instance, so they are released for
+the tree alone and set again before the repair that follows it.
 
 Constraints
 -----------
 
-Inputs arrive 0.5 ns after a rising edge at the earliest and 1 ns before the
-next one at the latest, driven by ``sky130_fd_sc_hd__buf_2`` as in the
-benches. ready and clear are budgeted 1 ns before the next rising edge. a and d
-may settle up to 0.5 ns after the rising edge, because the pulses that use
-them reach the array behind the tree and the clock gates. The pulses (pre_n,
-col_en, wl_en, wen, share, recycle, rd) carry the clock to the array with no
-register to capture them, so each is bounded to the half period that starts
-it.
+Inputs change 1.5 ns after a rising edge at the earliest and settle 1.5 ns
+before the next one at the latest, driven by ``sky130_fd_sc_hd__buf_2`` as in
+the benches. The hold covers the tree and the latch gate in front of the input
+latches, the setup the latch and the decode in front of the clock gates'
+enables. rst_n is released 0.5 ns to 1.5 ns into a low half. ready and clear
+are budgeted 1 ns before the next rising edge. a and d may settle up to 0.5 ns
+after the rising edge, because the pulses that use them reach the array behind
+the tree and the clock gates. The pulses (pre_n, col_en, wl_en, wen, share,
+recycle, rd) carry the clock to the array with no register to capture them,
+so each is bounded to the half period that starts it.
 
 =======================================  ==================================================
 Exception                                Reason
@@ -68,7 +82,7 @@ final routed design with the flow's extracted SPEF, timed with one corner's
 Liberty at a time. The derate is measured on the first divider stage, as the
 ratio of its clock-to-D delay with and without the derate.
 
-The run of ``make ctrl`` gave the following (4 threads, 78 s wall and 121 s
+The run of ``make routed`` gave the following (4 threads, 63 s wall and 98 s
 CPU).
 
 ======================  ==========
@@ -76,35 +90,19 @@ Figure                  Result
 ======================  ==========
 violations              0
 derate_pct              5
-slow_setup_ns           -0.611
-slow_hold_ns            -1.031
+slow_setup_ns           0.019
+slow_hold_ns            0.587
 fast_setup_ns           0.000
-fast_hold_ns            0.042
-slow_power_uw           752
-fast_power_uw           1080
+fast_hold_ns            0.180
+slow_power_uw           434
+fast_power_uw           633
 ======================  ==========
 
-The slow corner is not met. The worst setup path is the pre_n pulse from the
-busy register, whose clock arrives 1.24 ns late at the slow corner behind
-five tree buffers, and the repair cannot shorten a clock path. The worst hold path is the
-removal of rst_n at the same register, whose clock arrives later than the
-earliest release. The fast setup
-slack of zero is a latch that borrows time. The routed netlist has the tree's
-and the repair's buffers and one capacitor to vss for each net, with the net's
-total capacitance from the SPEF. Tap and fill cells are left out, because the
-kit's subcircuits of them hold no device.
+The worst slow setup path is an input latch's data through the decode to the
+hold pulse's clock gate. The fast setup slack of zero is a latch that borrows
+time. The routed netlist has the tree's and the repair's buffers and one
+capacitor to vss for each net, with the net's total capacitance from the
+SPEF. Tap and fill cells are left out, because the kit's subcircuits of them
+hold no device.
 
-The routed netlist was simulated in three benches, once each.
-
-===========================  ===========  ==========================================  ========
-Bench                        Corner       Result                                      CPU
-===========================  ===========  ==========================================  ========
-ctrl_smoke                   tt           0 errors, clk to word line 0.849 ns         5.4 min
-read                         ss, 125 C    access 3.807 ns (limit 3), word line 1.940  3.3 min
-ctrl_refresh                 tt           not finished in its 30 minutes, no figure   30 min
-===========================  ===========  ==========================================  ========
-
-The read access misses its 3 ns row with the routed sequencer, against
-2.946 ns with the synthesised one. The clock reaches the access gate through
-the tree root and two buffers that the repair put on the clock as data, and
-the access pulse passes a tree buffer of its own before the word-line gate.
+ROUTED_RESULTS

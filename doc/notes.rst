@@ -468,3 +468,57 @@ Kept cells without supplies in the routed netlist
 unconnected, because the flow's ``global_connect`` skips dont_touch
 instances. ``flow/write_cdl.tcl`` clears dont_touch and connects the supplies
 again before the netlist is written.
+
+Clock trees on the gated pulses
+-------------------------------
+
+With the tree builder's defaults the routed sequencer had 20 clkbuf_8, five
+levels between clk and the registers and a tree of its own on each gated net
+(the column, access and input-latch enables). At the slow corner the busy
+register's clock came 1.24 ns late, so pre_n missed its half period by
+0.61 ns, and the input latches closed 1.3 ns after the edge, a hold miss of
+1.03 ns. The read access at ss, 1.62 V, 125 C was 3.807 ns (``read``, routed
+netlist). The tree is now built on clk alone with no delay buffers, a root and
+two leaves.
+
+Latch gate and input timing behind the tree
+-------------------------------------------
+
+Behind the tree the synthesised or3_1 that opens the thirteen input latches
+took 0.78 ns to fall at the slow corner, and the latch opened too late for the
+clock gates' enables (slow setup -0.67 ns). A kept or3_4 was still 0.93 ns,
+because of its three-high stack, and a kept or2_4 of clk and busy or clearing
+takes 0.54 ns. The latches also close 0.95 ns after the pin edge at the slow
+corner, behind the tree and the gate, so inputs that change 0.5 ns after the
+edge missed hold by 0.23 ns, and the input latch with the decode behind it
+needs 1.5 ns of setup (-0.18 ns with 1 ns). The macro's inputs now have a
+setup and a hold of 1.5 ns each, the benches change their inputs 1.5 ns after
+the edge, and rst_n is released 0.5 ns to 1.5 ns into a low half. The flow
+then meets every slack (``flow`` bench: slow setup 0.019 ns, slow hold
+0.587 ns).
+
+Routed sequencer over the current row
+-------------------------------------
+
+On the routed netlist the read access at ss, 1.62 V, 125 C was 3.278 ns with
+the word line at 1.463 ns, because the tree adds two buffers in front of the
+access gate. The sense timer fired with 1.18 V of split, so its replica load
+was removed and its buffer and sae driver were enlarged, and the access fell
+to 2.954 ns, with sae 0.36 ns after the word line and 693 mV of split. The
+average current at tt, though, rose from 194.7 uA to 261.9 uA, 163.5 uA of it on
+vddl (``current``, routed netlist). The tree's three clkbuf_8, the wire of
+the clock net and the clock pins of fourteen sinks, which the bench's own
+clock driver charged before, now draw from vddl at 200 MHz. Smaller tree
+buffers (clkbuf_4, and clkbuf_2 with a root clkbuf_4) and a denser placement
+(60 % utilisation, density 0.8) moved the flow's power estimate at the slow
+corner only from 434 uW to 410 uW to 441 uW, because the sinks' own clock
+power dominates. The sign-off benches therefore simulate the synthesised
+netlist, and the routed one stays on the pending list with its figures.
+
+On the synthesised netlist the larger timer and a buf_4 rd driver gave
+2.641 ns and 200.48 uA, a timer driver of 6.3 um and a buf_2 rd driver
+2.687 ns and 199.94 uA, and the timer's own sizes with only the replica load
+removed 2.787 ns and 199.03 uA (``read`` at ss, 125 C and ``current`` at tt).
+The last is kept. The kept or2_4 latch gate, which the flow needs, costs
+3.1 uA on vddl against the synthesised or3_1, and a kept or2_2 missed the slow
+setup by 0.30 ns.

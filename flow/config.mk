@@ -21,10 +21,12 @@ export SETUP_SLACK_MARGIN = 0.05
 # The RTL instantiates sized output drivers, so only the inputs get port buffers.
 export BUFFER_PORTS_ARGS = -inputs
 
-# The pulses carry the clock to the array, so the tree gets no delay buffers to balance
-# the clock gates against the latches. Without -apply_ndr none the repair after the
-# tree stops with ODB-0445.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none -delay_buffer_derate 0
+# The pulses carry the clock to the array, so the tree is built on clk alone, with one
+# buffer size and no delay buffers to balance the clock gates against the latches. On
+# the gated nets the tree builder would put a tree of its own in each pulse's path.
+# Without -apply_ndr none the repair after the tree stops with ODB-0445.
+export CTS_ARGS = -clk_nets clk -no_insertion_delay -root_buf sky130_fd_sc_hd__clkbuf_8 \
+    -buf_list sky130_fd_sc_hd__clkbuf_8 -apply_ndr none -delay_buffer_derate 0
 
 export PRE_FLOORPLAN_TCL = $(EUPCRAM_ROOT)/flow/keep.tcl
 export PRE_CTS_TCL = $(EUPCRAM_ROOT)/flow/pre_cts.tcl

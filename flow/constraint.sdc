@@ -17,10 +17,17 @@ set_load 0.02 [all_outputs]
 set_load 0.1 [get_ports pre_n]
 set_max_transition 1.5 [current_design]
 
-# Inputs change 0.5 ns after a rising edge and settle 1 ns before the next one, which
-# closes the input latches that are open while clk is low.
-set_input_delay -clock clk -max [expr {$period - 1.0}] $control_inputs
-set_input_delay -clock clk -min 0.5 $control_inputs
+# Inputs are held 1.5 ns after a rising edge and settle 1.5 ns before the next one, which
+# closes the input latches that are open while clk is low. The hold covers the clock
+# tree and the latch gate in front of the latches, the setup the latch and the decode
+# in front of the clock gates' enables.
+set_input_delay -clock clk -max [expr {$period - 1.5}] $control_inputs
+set_input_delay -clock clk -min 1.5 $control_inputs
+
+# rst_n is released 0.5 ns to 1.5 ns into a low half, so its removal and recovery at the
+# registers are timed from there.
+set_input_delay -clock clk -max [expr {$period / 2 + 1.5}] [get_ports rst_n]
+set_input_delay -clock clk -min [expr {$period / 2 + 0.5}] [get_ports rst_n]
 
 # ready and clear are used from the next rising edge on. a and d may settle 0.5 ns after
 # the rising edge, because the pulses that use them reach the array later, behind the

@@ -33,7 +33,17 @@ module eupcram_ctrl (
 
     // input latches
     assign idle = !busy && !clearing;
-    assign inputs_closed = clk || !idle;
+
+    // The gate drives thirteen latch enables from a leaf of the clock tree, so it is a
+    // kept or2_4, whose two-high stack opens the latches soon after the falling edge.
+    // The latches' hold against the inputs is set by this path.
+    logic busy_or_clearing;
+
+    assign busy_or_clearing = busy || clearing;
+
+    (* keep *) sky130_fd_sc_hd__or2_4 latch_gate (
+        .A(clk), .B(busy_or_clearing), .X(inputs_closed)
+    );
 
     // Reset clears the latches too, so a and d are never unknown after reset.
     (* keep *) sky130_fd_sc_hd__dlrtn_1 request_latch (
@@ -218,7 +228,7 @@ module eupcram_ctrl (
     (* keep *) sky130_fd_sc_hd__buf_2 share_driver (.A(share_drive), .X(share));
     (* keep *) sky130_fd_sc_hd__buf_2 recycle_driver (.A(recycle_drive), .X(recycle));
     (* keep *) sky130_fd_sc_hd__buf_2 clear_driver (.A(clearing), .X(clear));
-    (* keep *) sky130_fd_sc_hd__buf_1 rd_driver (.A(read_drive), .X(rd));
+    (* keep *) sky130_fd_sc_hd__buf_2 rd_driver (.A(read_drive), .X(rd));
     (* keep *) sky130_fd_sc_hd__buf_1 ready_driver (.A(accepting), .X(ready));
 
     for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : address_drivers

@@ -7,8 +7,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "flow"))
 
-import figures  # noqa: E402
-from figures import ReportError  # noqa: E402
+import flow_figures as figures  # noqa: E402
+from flow_figures import ReportError  # noqa: E402
 
 RUN = os.path.join(ROOT, "tests", "cases", "flow_run")
 REPORTS = os.path.join("reports", "sky130hd", "eupcram_ctrl", "base")

@@ -5,24 +5,21 @@ V {}
 S {}
 E {}
 T {M1: replica precharge, off while go is high} 0 -380 0 0 0.2 0.2 {}
-T {M2, M4: replica access, four times the cell's, so sae fires after about 1 V of split at ss, 125 C} 0 -355 0 0 0.2 0.2 {}
+T {M2, M4: replica access, four times the cell's, with no added load} 0 -355 0 0 0.2 0.2 {}
 T {M3, M5: replica pull-down, four times the cell's} 0 -330 0 0 0.2 0.2 {}
-T {C1: replica load, the smallest mim} 0 -305 0 0 0.2 0.2 {}
 T {M6, M7: trip inverter, trip point near vdd/2} 0 -280 0 0 0.2 0.2 {}
 T {M8, M9: buffer} 0 -255 0 0 0.2 0.2 {}
-T {M10, M11: sae driver, for the extracted sae wiring of four slices and the sense amplifier tail and reset gates} 0 -230 0 0 0.2 0.2 {}
+T {M10, M11: sae driver, for the extracted sae wiring of four slices and the sense amplifier tails and reset gates} 0 -230 0 0 0.2 0.2 {}
 N 120 -130 120 -160 {}
 N 120 -70 120 0 {}
 N 120 0 300 0 {}
 N 300 0 400 0 {}
 N 120 0 120 20 {}
 N 300 0 300 20 {}
-N 400 0 400 20 {}
 N 120 80 120 110 {}
 N 300 80 300 110 {}
 N 120 170 120 220 {}
 N 300 170 300 220 {}
-N 400 80 400 220 {}
 N 0 -100 80 -100 {}
 N 40 -100 40 50 {}
 N 40 50 80 50 {}
@@ -81,7 +78,6 @@ nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 280 140 0 0 {name=M5 W=3.36 L=0.25 nf=1 mult=1
 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 nrd=0.0863 nrs=0.0863 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 50 0 0 {name=C1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 480 -100 0 0 {name=M6 W=0.84 L=0.15 nf=1 mult=1
 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}

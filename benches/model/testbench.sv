@@ -6,7 +6,7 @@ module testbench;
     localparam real PERIOD = 5.0;
     localparam real FIRST_EDGE = 5.0;
     localparam real RESET_RELEASE = 8.0;
-    localparam real INPUT_DELAY = 0.5;
+    localparam real INPUT_DELAY = 1.5;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;

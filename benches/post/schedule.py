@@ -12,7 +12,7 @@ EDGE = 100e-12
 FIRST_EDGE = 5e-9
 RESET_RELEASE = 8e-9
 FIRST_REQUEST = 35e-9
-INPUT_DELAY = 0.5e-9
+INPUT_DELAY = 1.5e-9
 PERIODS = {"fast": 2, "recycle": 4, "read": 2}
 # the sequencer refreshes the pump once in this many clock periods (rtl/eupcram_ctrl.sv)
 REFRESH_PERIODS = 512
