@@ -1,0 +1,3 @@
+* read deck head
+.temp -40.0
+.param vdd=1.62
