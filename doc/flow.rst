@@ -105,4 +105,21 @@ capacitor to vss for each net, with the net's total capacitance from the
 SPEF. Tap and fill cells are left out, because the kit's subcircuits of them
 hold no device.
 
-ROUTED_RESULTS
+The routed netlist was simulated once in each of these benches, on the RTL and
+sense timer of the row given (``make routed``, then ``signoff sim`` with
+``-D ctrl_netlist=build/ctrl/eupcram_ctrl_routed.spice``).
+
+===============  ===========  ========================================================  ========
+Bench            Corner       Result                                                    CPU
+===============  ===========  ========================================================  ========
+ctrl_smoke       tt           0 errors, clk to word line 0.527 ns, vddl 178.4 uA         2.6 min
+ctrl_refresh     tt           0 errors, refresh after 515 periods                       16.0 min
+pattern_fast     ss           0 errors                                                  5.7 min
+read             ss, 125 C    access 2.954 ns, word line 1.471 ns, sae 1.835 ns         1.9 min
+current          tt           261.9 uA (limit 200), 163.5 uA of it on vddl              5.1 min
+===============  ===========  ========================================================  ========
+
+These runs had the sense timer's buffer and sae driver at twice their present
+size and rd on a buf_4, which the routed read access needs. The current row
+is not met on the routed netlist, so the sign-off benches simulate the
+synthesised one.

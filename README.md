@@ -222,7 +222,8 @@ capacitors are on the right.
 
 The sign-off of this project is the machine's `signoff` command. The project
 needs it as a tool, together with ngspice, xschem, Magic, Yosys with read_slang,
-Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. The last line of a
+Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and
+the sky130A PDK under `$PDK_ROOT`. The last line of a
 `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list,
 `signoff/pending`.
@@ -246,6 +247,16 @@ each, so no row uses them and CI leaves them out:
 
 Their last run, on the design with the pump refresh, gave 0 errors of 256 bits
 in each, with the highest unselected word line at 3.6 mV (schematic).
+
+`make routed` runs the stock OpenROAD flow on the sequencer into
+`build/ctrl/flow` and writes its routed netlist, on which any macro bench runs
+with `-D ctrl_netlist=build/ctrl/eupcram_ctrl_routed.spice`. The sign-off
+benches simulate the synthesised netlist of `make ctrl` (see the pending list).
+
+`make datasheet-sweep` runs the read access at ss over supply and temperature,
+and `make datasheet` writes the datasheet's plots into `doc/datasheet/` from a
+whole sign-off run of `signoff/eupcram.toml` (`DATASHEET_RUN`, by default
+`build/signoff/eupcram`) and that sweep. It needs matplotlib and rsvg-convert.
 
 `make sequencer` runs the sequencer testbench and its reset test in Icarus
 outside sign-off, into `build/sequencer/`.
@@ -272,4 +283,4 @@ and 125 C.
 | `signoff/` | the sign-off configurations of the macro and of the drawn bit slice, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, outside CI |
 | `tests/` | tests of the measurement scripts, cases and planted faults |
-| `doc/` | design review, design notes and corner crossings |
+| `doc/` | the datasheet and its plots, the references of the model, the sequencer testbench and the flow, design review, design notes and corner crossings |
