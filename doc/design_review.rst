@@ -352,3 +352,47 @@ A review given only the specification, the plan and the landed sources read the 
      - ``make datasheet-sweep``, pending ``read_access_range``
 
 Found sound in that review: the model's equations against the plan's pump budget, parameters passed from the block run at the bench's own corner, the transistor run inside the bench on the same traffic and ratio definition, the failure paths of both benches, every case that the specification lists for the sequencer, a reset test that sees an X, all three faults applying to the current sources, and the eleven sheets, whose netlists are unchanged and whose topology reads on the sheet.
+
+Review of the routed sequencer
+------------------------------
+
+These cases were met while the sequencer was taken through the stock flow and its routed netlist was simulated in the macro benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - With the stock tree settings the routed sequencer had a tree on every
+       gated pulse and five buffers in front of the registers, so pre_n missed
+       its half period by 0.61 ns at the slow corner and the read access at ss,
+       1.62 V, 125 C was 3.807 ns.
+     - high
+     - The tree is built on clk alone with no delay buffers, a root and two
+       leaves.
+     - ``flow`` bench, ``flow_slow_setup``; ``read`` on the routed netlist
+       (2.954 ns)
+   * - 34
+     - Behind the tree the input latches close 0.95 ns after the clock pin edge
+       at the slow corner, so inputs that change 0.5 ns after the edge, as the
+       benches drove them, miss hold, and the latch with the decode behind it
+       needs 1.5 ns of setup.
+     - high
+     - The inputs have a setup and a hold of 1.5 ns each, in the SDC, the
+       benches and the datasheet, and the latch gate is a kept or2_4.
+     - ``flow`` bench, ``flow_slow_hold`` and ``flow_slow_setup``; every macro
+       bench
+   * - 35
+     - The routed clock tree draws from vddl at 200 MHz what the bench's clock
+       driver drew before, and the average current at tt rises to 261.9 uA
+       against 200 uA.
+     - high
+     - None found in the flow: smaller tree buffers and a denser placement
+       moved the flow's power by 6 % at most. The sign-off benches simulate the
+       synthesised netlist.
+     - pending ``routed_sequencer``
