@@ -9,6 +9,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "synth"))
+from spice_netlist import NetlistError, read_kit, referenced_cells  # noqa: E402
+
 SUPPLIES = {"VDD": "vddl", "VSS": "vss"}
 DEVICE_PREFIX = "sky130_fd_pr__"
 
@@ -31,10 +34,6 @@ RESERVED = {"vddl", "vss", "0", "gnd"}
 CAPACITANCE_UNITS = {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9}
 
 
-class NetlistError(Exception):
-    pass
-
-
 def joined_lines(text):
     """SPICE or CDL lines with their + continuations joined, comments dropped."""
     lines = []
@@ -46,53 +45,6 @@ def joined_lines(text):
         elif raw.strip() and not raw.lstrip().startswith("*"):
             lines.append(raw)
     return lines
-
-
-def read_kit(text):
-    """Subcircuits of the kit file: name to (pins, joined lines, lines as written)."""
-    cells = {}
-    current = None
-    for raw in text.splitlines():
-        words = raw.split()
-        if current and raw.startswith("+"):
-            current[2][-1] += " " + raw[1:]
-            current[3].append(raw)
-            if len(current[2]) == 1:
-                current[1][:] = [word for word in current[2][0].split()[2:] if "=" not in word]
-            continue
-        if not words:
-            if current:
-                current[3].append(raw)
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current:
-                raise NetlistError(f"kit subcircuit {current[0]} has no .ends")
-            pins = [word for word in words[2:] if "=" not in word]
-            current = (words[1], pins, [raw], [raw])
-        elif current:
-            current[2].append(raw)
-            current[3].append(raw)
-            if keyword == ".ends":
-                name, pins, joined, written = current
-                cells[name] = (pins, joined, written)
-                current = None
-    if current:
-        raise NetlistError(f"kit subcircuit {current[0]} has no .ends")
-    return cells
-
-
-def referenced_cells(body):
-    """Names of the subcircuits or models that the X lines of a body call."""
-    names = []
-    for line in body[1:-1]:
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        plain = [word for word in words[1:] if "=" not in word]
-        if plain:
-            names.append(plain[-1])
-    return names
 
 
 def has_devices(body):
