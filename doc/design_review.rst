@@ -312,8 +312,9 @@ A review given only the specification, the plan and the landed sources read the 
        write is a steady one. The first write after the warm-up is not fitted.
      - low
      - The bench prints ``model_first_ratio`` beside
-       ``transistor_first_ratio``. The model's first write is lower by 2.1 % at
-       tt and by 7.6 % and 8.6 % at ss and fs. The cause is not traced.
+       ``transistor_first_ratio``. In the clean CI run the model's first write is
+       lower by 2.3 % at tt, 8.1 % at ss and 10.7 % at fs. The cause is not
+       traced.
      - pending ``model_first_write``
    * - 28
      - The planted pump fault was checked by one run only, and its margin is
@@ -344,11 +345,12 @@ A review given only the specification, the plan and the landed sources read the 
      - The text now says that only the input latches take the unit delay.
      - sequencer reference
    * - 32
-     - The read access meets its row at ss, 1.62 V, 125 C, but is 3.10 ns at 25
-       C and 3.28 ns at -40 C at ss, 1.62 V.
+     - The read access meets its row at ss, 1.62 V, 125 C, but was 3.10 ns at
+       25 C and 3.28 ns at -40 C at ss, 1.62 V.
      - medium
-     - None in the circuit. The datasheet gives 3.28 ns, the model's access
-       defaults to 3.3 ns, and the range is a pending row.
+     - The sense timer's replica load was removed, which gives 2.89 ns and
+       3.07 ns there (2.79 ns at 125 C). The datasheet gives 3.07 ns, the
+       model's access defaults to 3.3 ns, and the range is a pending row.
      - ``make datasheet-sweep``, pending ``read_access_range``
 
 Found sound in that review: the model's equations against the plan's pump budget, parameters passed from the block run at the bench's own corner, the transistor run inside the bench on the same traffic and ratio definition, the failure paths of both benches, every case that the specification lists for the sequencer, a reset test that sees an X, all three faults applying to the current sources, and the eleven sheets, whose netlists are unchanged and whose topology reads on the sheet.

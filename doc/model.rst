@@ -86,9 +86,9 @@ access_ns            3.3     dout after the capturing edge (ns)
 report_writes        0       prints one line for each bit of each write
 ==================== ======= ==========================================================
 
-``access_ns`` defaults to the slowest read access of the macro over its range
-(3.28 ns at ss, 1.62 V, -40 C, extracted slice), so ``dout`` is settled in the
-model no earlier than in the macro.
+``access_ns`` defaults to 3.3 ns, above the slowest read access of the macro
+over its range (3.07 ns at ss, 1.62 V, -40 C, extracted slice), so ``dout`` is
+settled in the model no earlier than in the macro.
 
 Charge outputs
 --------------

@@ -137,15 +137,12 @@ def snm_butterfly(run, corner="sf"):
     table = waves.load(os.path.join(folder, "snm.dat"))
     sweep = waves.column(table, "sweep")
     figure, axis = plt.subplots(figsize=(3.6, 3.6), dpi=110)
-    axis.plot(sweep, waves.column(table, "xread_q.qb"), color="#4c72b0", label="read")
+    axis.plot(sweep, waves.column(table, "xread_q.qb"), color="#4c72b0")
     axis.plot(waves.column(table, "xread_qb.q"), sweep, color="#4c72b0")
-    axis.plot(sweep, waves.column(table, "xhold_q.qb"), color="#999999", linestyle=":", label="hold")
-    axis.plot(waves.column(table, "xhold_qb.q"), sweep, color="#999999", linestyle=":")
     axis.set_aspect("equal")
     axis.set_xlabel("q (V)")
     axis.set_ylabel("qb (V)")
-    axis.set_title(f"bit cell butterfly, {corner}, schematic", fontsize=9)
-    axis.legend(fontsize=7)
+    axis.set_title(f"bit cell read butterfly, {corner}, schematic", fontsize=9)
     save(figure, "snm_butterfly.png", os.path.relpath(folder, ROOT))
 
 

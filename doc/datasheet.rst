@@ -1,0 +1,471 @@
+eupcram datasheet
+=================
+
+eupcram is a 256-bit single-port 6T SRAM macro for SKY130, organised as 64
+words of 4 bits in 16 rows by 16 columns with a 4:1 column mux. Each data bit
+has an integrated bit-line charge pump of two cap_mim_m3_1 capacitors. In a
+recycling write the pump takes charge from the low-going data line before the
+write driver grounds it, and returns it with the capacitors in series after
+the write, so the precharge starts from a raised level. A recycling write
+draws at most 0.7 of the bit-line charge of a full-swing write at the typical
+corner. The mode pin selects recycling writes at 50 MHz or full-swing fast
+writes at 100 MHz. Reads run at 100 MHz in either mode.
+
+The macro is intended for descriptor and flow-table memories in network and
+optical-link chips, where write energy dominates and the word is narrow.
+
+.. image:: datasheet/pump_sheet.png
+   :alt: pump schematic
+
+.. image:: datasheet/bitcell_sheet.png
+   :alt: bit cell schematic
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 200 MHz phase clock, 50 % duty cycle
+   * - rst_n
+     - in
+     - asynchronous reset, low active: precharge on, pump cleared, word lines
+       and drivers off, dout = 0, then the warm-up
+   * - req
+     - in
+     - operation request, captured at a rising edge while ready = 1
+   * - we
+     - in
+     - 1 write, 0 read
+   * - mode
+     - in
+     - 1 recycling write, 0 fast write
+   * - addr[5:0]
+     - in
+     - addr[5:2] row, addr[1:0] column
+   * - din[3:0]
+     - in
+     - write data
+   * - dout[3:0]
+     - out
+     - read data, held until the next read
+   * - ready
+     - out
+     - 1 when the next rising edge accepts req
+   * - vdd
+     - supply
+     - periphery and array
+   * - vpre
+     - supply
+     - bit-line and data-line precharge, tied to vdd
+   * - vddl
+     - supply
+     - sequencer logic, tied to vdd
+   * - vss
+     - ground
+     -
+
+The three supplies are separate pins so that the bit-line charge and the logic
+current can be metered. They must be at the same voltage.
+
+Operation
+---------
+
+All timing is derived from clk. req, we, mode, addr and din pass through
+latches that are open while clk is low and ready is high, and the rising edge
+that ends such a low half captures them (the capturing edge, E0). A request
+while ready is low is ignored, and the inputs are held by the latches until
+the operation ends. Inputs are launched most easily from flip-flops on the
+falling edge of clk, which meets both the setup and the hold below. Each period after E0 is split into its high half (H) and
+its low half (L). The last period of every operation accepts the next
+request, so operations follow each other with no idle period.
+
+.. list-table:: Slot timing from the capturing edge
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 9 9
+
+   * - Operation
+     - Periods
+     - P1.H
+     - P1.L
+     - P2.H
+     - P2.L
+     - P3.H
+     - P3.L
+     - P4.H
+     - P4.L
+   * - Recycling write (mode = 1)
+     - 4
+     - gap
+     - share
+     - gap
+     - write
+     - gap
+     - recycle
+     - gap
+     - precharge
+   * - Fast write (mode = 0)
+     - 2
+     - gap
+     - write
+     - gap
+     - precharge
+     -
+     -
+     -
+     -
+   * - Read
+     - 2
+     - access
+     - gap
+     - precharge
+     - precharge
+     -
+     -
+     -
+     -
+   * - Warm-up share, after reset and in each refresh
+     - 2
+     - gap
+     - share
+     - gap
+     - precharge
+     -
+     -
+     -
+     -
+
+In a share half the low-going data line (dl for din = 0, dlb for din = 1)
+shares its charge with the pump capacitors in parallel. In a write half the
+word line is high and the write driver pulls that line to vss. In a recycle
+half the capacitors, now in series, return charge to the line. In an access
+half the word line is high and the sense amplifier fires inside the pulse, and
+its output latch drives dout until the next read.
+
+Leakage drains the pump while no recycling write runs, so once in 512 clock
+periods (2.6 us at 200 MHz) the sequencer clears the pump and shares it twice
+with a precharged column, as after reset. ready falls as soon as a refresh is
+due and stays low for five periods. A request that waits for the refresh is
+taken at the first edge with ready high. The refresh counts clock periods, so
+after the clock has been stopped for more than 20 us, rst_n must be pulsed
+before the next recycling write.
+
+Reset clears and warms the pump again and leaves the stored words as they
+are. Hold rst_n low for at least one whole clock period with the clock
+running, because the sequencer's clock gates take their enables in the first
+high half of clk.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Parameter
+     - Min
+     - Max
+     - Note
+   * - clk period
+     - 5 ns
+     -
+     - 200 MHz, every slot is one half period
+   * - request setup to E0 (req, we, mode, addr, din)
+     - 1.5 ns
+     -
+     - the latches and the decode in front of the clock gates settle before E0
+   * - request hold after E0
+     - 1.5 ns
+     -
+     - covers the sequencer's clock tree and the latch gate once routed
+   * - rst_n release after the falling edge of clk
+     - 0.5 ns
+     - 1.5 ns
+     - the release must fall in a low half
+   * - read access, clk at E0 to dout at 50 %
+     -
+     - 3.07 ns
+     - worst over supply and temperature, at ss, 1.62 V, -40 C (2.79 ns at 125 C)
+   * - recycling write, request to next request
+     - 20 ns
+     -
+     - 50 MHz
+   * - fast write or read, request to next request
+     - 10 ns
+     -
+     - 100 MHz
+   * - refresh interval
+     - 512 periods
+     - 519 periods
+     - ready low for five periods
+
+.. image:: datasheet/read_access.png
+   :alt: read access over supply and temperature
+
+The read access at ss over the supply range at three temperatures comes from
+``make datasheet-sweep`` on the extracted slice. The specification's 3 ns
+limit is set at 1.62 V and 125 C (2.79 ns). At 1.62 V the access is 2.89 ns at
+25 C and 3.07 ns at -40 C, because the sense timer fires with more split than
+it needs when cold, and the timing table gives the slowest case.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - vdd = vpre = vddl
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 125 C
+   * - dout load
+     - one sky130_fd_sc_hd__dfxtp_1 and 10 fF, as every bench loads it
+   * - input drive
+     - sky130_fd_sc_hd__buf_2 with 100 ps edges, as every bench drives them
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from one clean run of the continuous integration on a
+fresh clone of commit a2f3e07 (``signoff run signoff/eupcram.toml``, and
+``signoff/bitslice.toml`` for the slice row), which ended SIGNOFF PASS on the
+macro and SIGNOFF OPEN on the slice, whose row signoff cannot hold. "Extracted
+slice" means that the drawn bit slice is simulated as its extraction
+(capacitance only), with the array, decoders and sense timer as schematics and
+the sequencer as the kit's transistor netlists of its synthesised cells.
+Limits are maxima unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 14 14 12
+
+   * - Parameter
+     - Limit
+     - Result
+     - Corner
+     - Source
+     - Bench
+   * - Pattern write and read, fast writes at 100 MHz
+     - 0 errors
+     - 0 errors, highest unselected word line 3.9 mV
+     - every corner
+     - extracted slice
+     - pattern_fast
+   * - Pattern write and read, recycling writes at 50 MHz
+     - 0 errors
+     - 0 errors, highest unselected word line 3.9 mV
+     - every corner
+     - extracted slice
+     - pattern_recycle
+   * - Reads through the bit slice under mismatch
+     - 0 errors
+     - 0 errors in 30 samples
+     - tt
+     - extracted slice
+     - sense
+   * - Bit-line charge, recycling over fast write, typical
+     - 0.7
+     - 0.684 (steady 0.682)
+     - tt
+     - extracted slice
+     - charge
+   * - Bit-line charge, recycling over fast write
+     - 0.8
+     - 0.704
+     - worst at ff
+     - extracted slice
+     - charge
+   * - Total write charge, pump drive included (stretch)
+     - 0.85
+     - 1.150, not met
+     - tt
+     - extracted slice
+     - charge
+   * - Read access, clk to dout
+     - 3 ns
+     - 2.787 ns
+     - ss, 1.62 V, 125 C
+     - extracted slice
+     - read
+   * - Read SNM
+     - 120 mV
+     - 314.8 mV
+     - worst at sf
+     - schematic
+     - snm
+   * - Read SNM, mean minus 3 sigma
+     - 40 mV
+     - 250.0 mV
+     - worst at sf, 30 samples
+     - schematic
+     - snm
+   * - Write trip point
+     - 250 mV
+     - 537.6 mV
+     - ss, 1.62 V, -40 C
+     - schematic
+     - write_trip
+   * - Average supply current, writes and reads at 50 MHz
+     - 200 uA
+     - 199.0 uA (102.1 uA on vddl)
+     - tt
+     - extracted slice
+     - current
+   * - Standby current (stretch)
+     - 5 uA
+     - 0.445 uA
+     - ff, 1.98 V, 125 C
+     - extracted slice
+     - standby
+   * - Model charge ratio against the transistors
+     - 10 %
+     - 1.44 %
+     - worst at ss
+     - model and extracted slice
+     - model
+   * - Sequencer bench failures
+     - 0
+     - 0
+     - none (RTL)
+     - RTL with the kit's functional cell models
+     - sequencer
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - none (RTL)
+     - RTL with the kit's functional cell models
+     - sequencer
+   * - Flow routing and DRC violations
+     - 0
+     - 0
+     - slow and fast
+     - routed layout
+     - flow
+   * - Flow derate
+     - 5 % or more
+     - 5 %
+     - slow and fast
+     - routed layout
+     - flow
+   * - Worst setup slack, slow
+     - 0 ns or more
+     - 0.030 ns
+     - ss_100C_1v60
+     - routed layout
+     - flow
+   * - Worst hold slack, slow
+     - 0 ns or more
+     - 0.589 ns
+     - ss_100C_1v60
+     - routed layout
+     - flow
+   * - Worst setup slack, fast
+     - 0 ns or more
+     - 0.000 ns (a latch borrowing)
+     - ff_n40C_1v95
+     - routed layout
+     - flow
+   * - Worst hold slack, fast
+     - 0 ns or more
+     - 0.181 ns
+     - ff_n40C_1v95
+     - routed layout
+     - flow
+   * - Recycling write after 2.6 us of idle, over the write before it (project row)
+     - 1.01
+     - 0.998
+     - worst at ff
+     - extracted slice
+     - pump_idle
+   * - Sequencer schedule over a pump refresh (project row)
+     - 0 errors
+     - 0
+     - tt, ss, ff
+     - synthesised sequencer on transistors
+     - ctrl_refresh
+   * - Clock edges from reset release to the refresh (project row)
+     - 512 to 519
+     - 515
+     - tt, ss, ff
+     - synthesised sequencer on transistors
+     - ctrl_refresh
+   * - Model charge ratio (project row)
+     - 0.8
+     - 0.707
+     - worst at ff
+     - model
+     - model
+   * - Model charge ratio, typical (project row)
+     - 0.7
+     - 0.684
+     - tt
+     - model
+     - model
+   * - Bit slice alone with its four columns (slice row)
+     - 0.8
+     - 0.718, not held by sign-off (pending)
+     - worst at ff
+     - extracted slice
+     - slice
+
+The average current is met by 1.0 uA. The read access over the whole range is
+given in the timing table, from the read sweep (``make datasheet-sweep``).
+Further figures of the charge bench at tt: share level 0.295 and return level
+0.304 of vdd, pump nodes within -0.077 V and 0.81 V, 0.567 for the first write
+after reset, 109.2 fC for a fast write, and of a recycling write's drive 19.7
+fC on the share line and 18.7 fC on the recycle line. Each refresh, spread
+over its interval, adds 1.35 fC a write.
+
+Curves
+------
+
+.. image:: datasheet/charge_per_write.png
+   :alt: bit-line charge per recycling write
+
+The charge of every recycling write of the charge bench's traffic at tt,
+against the mean of its four fast writes. The first write after reset and the
+warm-up is the lowest, and the writes after the reads are as low as the
+steady ones, because the pump keeps its charge.
+
+.. image:: datasheet/pump_levels.png
+   :alt: share and return levels over corners
+
+The share level is where the low-going line settles in a share half, and the
+return level is where the recycle half leaves it, both in the steady state of
+the charge traffic.
+
+.. image:: datasheet/snm_butterfly.png
+   :alt: bit cell butterfly
+
+The read butterfly of the bit cell at sf, its worst corner, on the schematic.
+The largest square in its smaller lobe is the read SNM of 314.8 mV.
+
+Layout
+------
+
+One bit slice (column mux, data-line precharge, sense amplifier, write driver
+and pump) is drawn, 22.00 um by 93.36 um, for a bit-cell pitch of 5.5 um or
+less. It has 0 DRC errors in the kit's KLayout deck and in Magic's full rules,
+and its extraction matches the schematic in netgen. The column edge is on the
+left, the capacitors are on the right.
+
+.. image:: datasheet/bitslice_layout.png
+   :alt: bit slice layout
+
+Model
+-----
+
+``rtl/eupcram_model.sv`` is the macro's real-number model for chip
+simulations, with the signal pins above. It contains the sequencer itself, so
+ready, the periods, the warm-up and the refresh are exact, and it gives each
+write's bit-line charge as a real number. Its equations and parameters are in
+the real-number model reference. It needs the kit's cell Verilog
+(``primitives.v`` and ``sky130_fd_sc_hd.v`` with ``FUNCTIONAL`` defined).
