@@ -292,6 +292,23 @@ def referenced_cells(body):
     return names
 
 
+def kit_cells_in_use(kit, cells):
+    """The given kit cells with every kit cell that they call."""
+    needed = []
+    pending = sorted(cells)
+    while pending:
+        cell = pending.pop(0)
+        if cell in needed:
+            continue
+        needed.append(cell)
+        for called in referenced_cells(kit[cell][1]):
+            if called in kit:
+                pending.append(called)
+            elif not called.startswith(DEVICE_PREFIX):
+                raise NetlistError(f"{cell} calls {called}, which is neither a kit cell nor a device")
+    return needed
+
+
 def spice_name(text):
     name = re.sub(r"\[(\d+)\]$", r"_\1", text)
     name = re.sub(r"[^A-Za-z0-9_]", "_", name)
@@ -401,19 +418,7 @@ def build(verilog_text, kit_text, verilog_path="netlist", kit_path="kit"):
         instance_names.add(name.lower())
         instance_lines.append(" ".join([name] + nodes + [cell]))
 
-    # kit cells in use, with any kit cell they call
-    needed = []
-    pending = sorted({cell for cell, _, _ in module.instances})
-    while pending:
-        cell = pending.pop(0)
-        if cell in needed:
-            continue
-        needed.append(cell)
-        for called in referenced_cells(kit[cell][1]):
-            if called in kit:
-                pending.append(called)
-            elif not called.startswith(DEVICE_PREFIX):
-                raise NetlistError(f"{cell} calls {called}, which is neither a kit cell nor a device")
+    needed = kit_cells_in_use(kit, {cell for cell, _, _ in module.instances})
 
     # kit cells follow the top level, so the file stands alone
     lines = [
