@@ -114,8 +114,10 @@ def measure(table, ops, vdd):
     recycling, fast = steady_writes(ops)
     leak = column_leak(table, recycling + fast)
 
+    metered = {id(slot): precharge_charge(table, slot) for slot in recycling + fast}
+
     def refill_fc(slot):
-        return (precharge_charge(table, slot) - leak * 1e-9 * (slot.end - slot.edge)) * 1e15
+        return (metered[id(slot)] - leak * 1e-9 * (slot.end - slot.edge)) * 1e15
 
     shares = [charge.levels(table, slot, vdd)[0] for slot in recycling]
     recycle_lines = [precharge_levels(table, slot, vdd) for slot in recycling]
@@ -126,6 +128,6 @@ def measure(table, ops, vdd):
                          float(np.mean([high for _, high in recycle_lines])),
                          float(np.mean([high for _, high in fast_lines])), recycle_fc, fast_fc, vdd)
     figures["column_leak_na"] = leak
-    figures["block_ratio"] = (float(np.mean([precharge_charge(table, slot) for slot in recycling]))
-                              / float(np.mean([precharge_charge(table, slot) for slot in fast])))
+    figures["block_ratio"] = (float(np.mean([metered[id(slot)] for slot in recycling]))
+                              / float(np.mean([metered[id(slot)] for slot in fast])))
     return figures
