@@ -522,3 +522,27 @@ removed 2.787 ns and 199.03 uA (``read`` at ss, 125 C and ``current`` at tt).
 The last is kept. The kept or2_4 latch gate, which the flow needs, costs
 3.1 uA on vddl against the synthesised or3_1, and a kept or2_2 missed the slow
 setup by 0.30 ns.
+
+Memory of a macro run
+---------------------
+
+A macro run held 2.96 GB on the synthesised sequencer and 3.06 GB on the
+routed one (``read`` at tt, peak resident size), and eight of them at once
+left 534 MB of the 24 GB machine free. The memory is live data, not freed
+heap: ``malloc_trim`` called into a running macro run released about 1 MB.
+It grows with the number of kit transistors, at about 0.7 MB each (4,200 in
+the macro, of which 1,169 are the synthesised sequencer, 1,584 the array and
+756 the row decoder). The kit's ``sky130_fd_pr__nfet_01v8`` subcircuit holds
+48 binned model cards (5,329 lines), and ngspice expands that subcircuit once
+for every instance. In the hs compatibility mode that the sign-off runs use,
+ngspice keeps only the card that fits each device in the expanded deck, but
+the memory stays held. An operating point of 800 such nfets alone took
+640 MB, against 54 MB with a copy of the subcircuit that holds only the one
+card those devices use (the copy was a diagnosis in a scratch folder, and no
+bench uses it, because the kit's models are the ones signoff supplies).
+
+No setting within the project's reach lowers the memory of a run, so CI sets
+the number of runs at once from the machine's memory (``tools/signoff_jobs.py``):
+at 3.1 GB a run and 1.5 GB for the rest, a quarter of the memory stays free,
+which gives five runs on the 24 GB machine. CI samples the available memory
+every 5 s and prints the lowest.
