@@ -6,7 +6,7 @@ import sys
 # largest run: a macro bench on the routed sequencer (3.06 GB peak at tt)
 RUN_KB = 3.1 * 1024 * 1024
 
-# the operating system, the shell and signoff itself
+# the operating system and signoff itself
 BASE_KB = 1.5 * 1024 * 1024
 
 
