@@ -6,7 +6,6 @@ HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.sp
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 CELL_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-CTRL_NETLIST := build/ctrl/eupcram_ctrl.spice
 ROUTED_NETLIST := build/ctrl/eupcram_ctrl_routed.spice
 CTRL_FLOW := build/ctrl/flow
 CTRL_RESULTS := $(CTRL_FLOW)/results/sky130hd/eupcram_ctrl/base
@@ -14,9 +13,9 @@ FLOW_SOURCES := rtl/eupcram_ctrl.sv flow/run_flow.sh flow/config.mk flow/constra
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_LEAVES := precharge colmux senseamp writedriver pump
 
-.PHONY: all setup cells ctrl routed layout stimulus test demo signoff sequencer crossings mismatch datasheet-sweep datasheet clean
+.PHONY: all setup cells routed layout stimulus test demo signoff sequencer crossings mismatch datasheet-sweep datasheet clean
 
-all: cells ctrl layout
+all: cells routed layout
 
 cells: $(CELL_NETLISTS)
 
@@ -26,18 +25,9 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $<
 	@test -s $@
 
-ctrl: $(CTRL_NETLIST)
-
-# the synthesised sequencer, which the sign-off benches simulate
-$(CTRL_NETLIST): rtl/eupcram_ctrl.sv synth/synth.tcl synth/spice_netlist.py
-	@mkdir -p $(dir $@)
-	TMPDIR=/tmp yosys -q -c synth/synth.tcl
-	$(PYTHON) synth/spice_netlist.py build/ctrl/eupcram_ctrl.v $(HD_SPICE) $@
-
 routed: $(ROUTED_NETLIST)
 
-# the routed sequencer from the stock flow, with its wire capacitance; run a bench on it
-# with -D ctrl_netlist=build/ctrl/eupcram_ctrl_routed.spice
+# the routed sequencer with its wire capacitance, which the sign-off benches simulate
 $(ROUTED_NETLIST): $(FLOW_SOURCES) flow/routed_netlist.py
 	flow/run_flow.sh $(CTRL_FLOW)
 	$(PYTHON) flow/routed_netlist.py $(CTRL_RESULTS)/6_final.cdl $(CTRL_RESULTS)/6_final.spef $(HD_SPICE) $@

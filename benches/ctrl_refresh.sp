@@ -1,4 +1,4 @@
-ctrl_refresh: synthesised eupcram_ctrl on transistors through reset, a warm-up and an idle of 522 clock periods with one pump refresh
+ctrl_refresh: routed eupcram_ctrl on transistors through reset, a warm-up and an idle of 522 clock periods with one pump refresh
 
 * supplies
 vvdd vdd 0 pwl(0 0 1n {vdd})

@@ -1,4 +1,4 @@
-ctrl_smoke: synthesised eupcram_ctrl on transistors through reset, writes, reads and a mid-write reset
+ctrl_smoke: routed eupcram_ctrl on transistors through reset, writes, reads and a mid-write reset
 
 * supplies
 vvdd vdd 0 pwl(0 0 1n {vdd})

@@ -9,9 +9,6 @@ import os
 import re
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "synth"))
-from spice_netlist import NetlistError, kit_cells_in_use, read_kit  # noqa: E402
-
 SUPPLIES = {"VDD": "vddl", "VSS": "vss"}
 DEVICE_PREFIX = "sky130_fd_pr__"
 
@@ -32,6 +29,74 @@ PORT_ORDER = {
 RESERVED = {"vddl", "vss", "0", "gnd"}
 
 CAPACITANCE_UNITS = {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_kit(text):
+    """Subcircuits of the kit file: name to (pins, joined lines, lines as written)."""
+    cells = {}
+    current = None
+    for raw in text.splitlines():
+        words = raw.split()
+        if current and raw.startswith("+"):
+            current[2][-1] += " " + raw[1:]
+            current[3].append(raw)
+            if len(current[2]) == 1:
+                current[1][:] = [word for word in current[2][0].split()[2:] if "=" not in word]
+            continue
+        if not words:
+            if current:
+                current[3].append(raw)
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current:
+                raise NetlistError(f"kit subcircuit {current[0]} has no .ends")
+            pins = [word for word in words[2:] if "=" not in word]
+            current = (words[1], pins, [raw], [raw])
+        elif current:
+            current[2].append(raw)
+            current[3].append(raw)
+            if keyword == ".ends":
+                name, pins, joined, written = current
+                cells[name] = (pins, joined, written)
+                current = None
+    if current:
+        raise NetlistError(f"kit subcircuit {current[0]} has no .ends")
+    return cells
+
+
+def referenced_cells(body):
+    """Names of the subcircuits or models that the X lines of a body call."""
+    names = []
+    for line in body[1:-1]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if plain:
+            names.append(plain[-1])
+    return names
+
+
+def kit_cells_in_use(kit, cells):
+    """The given kit cells with every kit cell that they call."""
+    needed = []
+    pending = sorted(cells)
+    while pending:
+        cell = pending.pop(0)
+        if cell in needed:
+            continue
+        needed.append(cell)
+        for called in referenced_cells(kit[cell][1]):
+            if called in kit:
+                pending.append(called)
+            elif not called.startswith(DEVICE_PREFIX):
+                raise NetlistError(f"{cell} calls {called}, which is neither a kit cell nor a device")
+    return needed
 
 
 def joined_lines(text):

@@ -95,6 +95,8 @@ BAD = {
     "garbled capacitance": (CDL, SPEF.replace("*D_NET *1 0.00125", "*D_NET *1 0.0o125"), "unreadable capacitance"),
     "unmapped net": (CDL, SPEF.replace("*D_NET *1 0.00125", "*D_NET *99 0.00125"), "name map"),
     "empty SPEF": (CDL, "*C_UNIT 1 PF\n", "no nets"),
+    "unknown call in a kit cell": (CDL.replace("inner\\[1\\] sky130_fd_sc_hd__inv_1", "inner\\[1\\] sky130_fd_sc_hd__odd_1"),
+                                   SPEF, "missing_block"),
 }
 
 

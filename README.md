@@ -51,10 +51,10 @@ whose one row signoff cannot hold (see the pending list).
 
 The drawn bit slice is simulated as its extraction in every macro bench. The
 array, decoders and sense timer are schematics, and the sequencer is the
-kit's transistor netlists of its synthesised cells. The routed sequencer of
-the stock OpenROAD flow meets every flow row, but its clock tree takes the
-average current over its row, so it is simulated only on demand (`make
-routed`).
+routed netlist of the stock OpenROAD flow, with the kit's transistor netlists
+of its cells and the wire capacitance of each net (`make routed`). The run of
+a2f3e07 still simulated the sequencer's synthesised cells, without clock
+buffer or wiring, and the design notes give the routed sequencer's figures.
 
 | Row | Limit | Result | Source | Corner | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -228,10 +228,9 @@ each, so no row uses them and CI leaves them out:
 Their last run, on the design with the pump refresh, gave 0 errors of 256 bits
 in each, with the highest unselected word line at 3.6 mV (schematic).
 
-`make routed` runs the stock OpenROAD flow on the sequencer into
-`build/ctrl/flow` and writes its routed netlist, on which any macro bench runs
-with `-D ctrl_netlist=build/ctrl/eupcram_ctrl_routed.spice`. The sign-off
-benches simulate the synthesised netlist of `make ctrl` (see the pending list).
+`make routed`, which `make all` includes, runs the stock OpenROAD flow on the
+sequencer into `build/ctrl/flow` and writes the routed netlist that the
+sign-off benches simulate, `build/ctrl/eupcram_ctrl_routed.spice`.
 
 `make datasheet-sweep` runs the read access at ss over supply and temperature,
 and `make datasheet` writes the datasheet's plots into `doc/datasheet/` from a
