@@ -21,10 +21,10 @@ export SETUP_SLACK_MARGIN = 0.05
 # The RTL instantiates sized output drivers, so only the inputs get port buffers.
 export BUFFER_PORTS_ARGS = -inputs
 
-# The pulses carry the clock to the array, so the tree is built on clk alone, with one
-# buffer size and no delay buffers to balance the clock gates against the latches. On
-# the gated nets the tree builder would put a tree of its own in each pulse's path.
-# Without -apply_ndr none the repair after the tree stops with ODB-0445.
+# The clock tree is the RTL's own, so flow/post_cts.tcl removes what the tree builder
+# puts on clk. The builder is limited to clk, because on the gated nets it would put a
+# tree of its own in each pulse's path. Without -apply_ndr none the repair after the
+# tree stops with ODB-0445.
 export CTS_ARGS = -clk_nets clk -no_insertion_delay -root_buf sky130_fd_sc_hd__clkbuf_8 \
     -buf_list sky130_fd_sc_hd__clkbuf_8 -apply_ndr none -delay_buffer_derate 0
 

@@ -31,10 +31,18 @@ module eupcram_ctrl (
     logic [5:0] address;
     logic [3:0] data;
 
+    // clock buffer
+    // The access gate and the latch gate take the pin itself, so that the word line
+    // starts early and the input latches open early enough for the access gate's
+    // enable. The other sinks share one small kept buffer, which is the whole tree.
+    logic clock;
+
+    (* keep *) sky130_fd_sc_hd__clkbuf_2 clock_driver (.A(clk), .X(clock));
+
     // input latches
     assign idle = !busy && !clearing;
 
-    // The gate drives thirteen latch enables from a leaf of the clock tree, so it is a
+    // The gate drives thirteen latch enables from the clock pin, so it is a
     // kept or2_4, whose two-high stack opens the latches soon after the falling edge.
     // The latches' hold against the inputs is set by this path.
     logic busy_or_clearing;
@@ -83,7 +91,7 @@ module eupcram_ctrl (
     logic       refresh;
     logic       accepting;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clock or negedge rst_n) begin
         if (!rst_n) divider[0] <= 1'b0;
         else divider[0] <= !divider[0];
     end
@@ -102,7 +110,7 @@ module eupcram_ctrl (
         else refresh_due <= 1'b1;
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clock or negedge rst_n) begin
         if (!rst_n) refresh_sync <= 2'b00;
         else refresh_sync <= {refresh_sync[0], refresh_due};
     end
@@ -137,7 +145,7 @@ module eupcram_ctrl (
     // three periods of a recycling write (00, 01, 10) and marks a warm-up share with
     // 11. clearing is set by reset and by a refresh, and either leads into two
     // warm-up shares.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clock or negedge rst_n) begin
         if (!rst_n) begin
             clearing <= 1'b1;
             warm_pending <= 1'b0;
@@ -164,7 +172,7 @@ module eupcram_ctrl (
     assign access_enable = start && !writing;
 
     (* keep *) sky130_fd_sc_hd__dlclkp_1 hold_gate (
-        .CLK(clk), .GATE(hold_enable), .GCLK(hold_pulse)
+        .CLK(clock), .GATE(hold_enable), .GCLK(hold_pulse)
     );
     (* keep *) sky130_fd_sc_hd__dlclkp_2 access_gate (
         .CLK(clk), .GATE(access_enable), .GCLK(access_pulse)
@@ -180,7 +188,7 @@ module eupcram_ctrl (
     assign share_enable = warm || slow_first;
     assign write_enable = fast_first || second;
 
-    (* keep *) sky130_fd_sc_hd__clkinv_2 clock_inverter (.A(clk), .Y(clk_n));
+    (* keep *) sky130_fd_sc_hd__clkinv_2 clock_inverter (.A(clock), .Y(clk_n));
     (* keep *) sky130_fd_sc_hd__dlclkp_1 share_gate (
         .CLK(clk_n), .GATE(share_enable), .GCLK(share_pulse)
     );
