@@ -131,9 +131,9 @@ Second review
      - Read access is simulated with the synthesised sequencer, without the
        routed clock tree and port buffers.
      - medium
-     - Simulate the flow's routed netlist with its wire loads once the flow is
-       built.
-     - pending key ``routed_sequencer``
+     - The sign-off benches simulate the flow's routed netlist with its wire
+       loads.
+     - every macro bench
    * - 13
      - 56 of the 64 word lines are never selected in a transistor run, so a
        miswired final gate would pass.
@@ -394,7 +394,8 @@ These cases were met while the sequencer was taken through the stock flow and it
        driver drew before, and the average current at tt rises to 261.9 uA
        against 200 uA.
      - high
-     - None found in the flow: smaller tree buffers and a denser placement
-       moved the flow's power by 6 % at most. The sign-off benches simulate the
-       synthesised netlist.
-     - pending ``routed_sequencer``
+     - Smaller tree buffers and a denser placement moved the flow's power by
+       6 % at most. The tree is now one kept clkbuf_2 in the RTL, with the
+       access gate and the latch gate on the clock pin, and the flow's own tree
+       is removed (design notes).
+     - ``current`` and ``read`` on the routed netlist, ``flow`` bench

@@ -522,3 +522,67 @@ removed 2.787 ns and 199.03 uA (``read`` at ss, 125 C and ``current`` at tt).
 The last is kept. The kept or2_4 latch gate, which the flow needs, costs
 3.1 uA on vddl against the synthesised or3_1, and a kept or2_2 missed the slow
 setup by 0.30 ns.
+
+Clock tree of the routed sequencer
+----------------------------------
+
+Once the sign-off benches took the routed sequencer, the tree that the stock
+flow built on clk set both the current and the read access. The tree builder
+put a clkbuf_8 root, two clkbuf_8 leaves and a clkinv_4 dummy load on clk,
+and the stock ``repair_clock_inverters`` cloned the clock inverter once for
+each of its three clock gates. All of it switched from vddl at 200 MHz,
+together with the clock pins that the bench's clock driver had charged on the
+synthesised netlist. The macro drew 258.0 uA at tt, 161.0 uA of it on
+vddl, against the 200 uA row, and the word line rose 1.456 ns after the clock
+pin at ss, 1.62 V, 125 C, which took the read access to 3.136 ns against 3 ns.
+
+Smaller tree buffers (clkbuf_2, or clkbuf_4 with sink clustering, each
+without the dummy load) still gave a root and two leaves, because the
+builder always adds one level below its root. The tree is therefore written
+in the RTL as one kept ``clock_driver``. A clkbuf_4 as the only load on clk,
+which the builder then leaves alone, took vddl down by 23.8 uA, but its
+0.4 ns at the slow corner left the read access at 3.053 ns. With the access
+gate alone on the pin, the input latches opened too late behind the buffer
+for the access gate's enable (slow setup -0.18 ns, with the builder's tree
+still in front of both). With every sink on the pin and no buffer at all,
+the slow setup missed by 0.086 ns. The access gate and the latch gate now
+both take the pin, the other sinks hang on a kept clkbuf_2,
+``flow/post_cts.tcl`` removes the buffers that the builder puts on clk, and
+the clock inverter stays dont_touch through the tree step, so that it is not
+cloned.
+
+A kept clock gate in front of the state registers, open whenever a request
+could arrive, was tried as well. With busy behind it, pre_n missed its half
+period by 0.025 ns at the slow corner, and with busy on the free clock the
+share gate's enable through step missed by 0.028 ns. Where the repair closed
+timing, the gate still cost 6.8 uA on vddl, because the gate itself is clocked
+in every period and the four registers behind it idle for only part of the
+traffic. It is not used.
+
+The current is from ``signoff sim signoff/eupcram.toml current --corner tt``,
+the word line and access from ``signoff sim signoff/eupcram.toml read
+--corner ss --at temp=125``, and the power and slacks from the flow's reports
+(slow corner), each on the routed netlist of the tree named.
+
+===========================================================  =====  =======  =====  =============  =========  ======
+Tree                                                         vddl   Average  Power  Slow setup,    Word line  Access
+                                                             (uA)   (uA)     (uW)   hold (ns)      (ns)       (ns)
+===========================================================  =====  =======  =====  =============  =========  ======
+stock: three clkbuf_8, clkinv_4 dummy load                   161.0  258.0    433    0.030, 0.589   1.456      3.136
+stock: three clkbuf_2, no dummy load                         --     --       391    0.021, 0.589   --         --
+stock: three clkbuf_4, sink clustering                       --     --       399    0.045, 0.589   --         --
+kept clkbuf_2 behind the stock tree, access gate on the pin  --     --       443    -0.199, 0.268  --         --
+kept clkbuf_4, the only load on clk                          137.2  234.2    382    0.000, 0.589   1.399      3.053
+kept clkbuf_4, state gate                                    --     --       394    -0.025, 0.592  --         --
+kept clkbuf_4, state gate, busy free                         --     --       397    -0.028, 0.590  --         --
+no buffer, every sink on the pin                             --     --       348    -0.086, 0.589  --         --
+kept clkbuf_2, two gates on the pin, state gate              135.4  232.8    395    0.000, 0.592   1.141      2.807
+kept clkbuf_2, two gates on the pin                          128.5  225.6    370    0.000, 0.594   1.117      2.781
+===========================================================  =====  =======  =====  =============  =========  ======
+
+The last row is kept. Rows without a current or an access failed the flow's
+slacks or kept the builder's three buffers, so they were not simulated. The
+synthesised netlist gave 199.0 uA with the bench's clock driver charging every
+clock pin. On the routed netlist the clkbuf_2 and the ten clock pins behind
+it draw from vddl instead, and the flow's repair adds buffers on busy, step
+and writing and about 210 fF of wire.

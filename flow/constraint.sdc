@@ -18,9 +18,9 @@ set_load 0.1 [get_ports pre_n]
 set_max_transition 1.5 [current_design]
 
 # Inputs are held 1.5 ns after a rising edge and settle 1.5 ns before the next one, which
-# closes the input latches that are open while clk is low. The hold covers the clock
-# tree and the latch gate in front of the latches, the setup the latch and the decode
-# in front of the clock gates' enables.
+# closes the input latches that are open while clk is low. The hold covers the latch
+# gate in front of the latches, the setup the latch and the decode in front of the
+# clock gates' enables.
 set_input_delay -clock clk -max [expr {$period - 1.5}] $control_inputs
 set_input_delay -clock clk -min 1.5 $control_inputs
 
@@ -31,7 +31,7 @@ set_input_delay -clock clk -min [expr {$period / 2 + 0.5}] [get_ports rst_n]
 
 # ready and clear are used from the next rising edge on. a and d may settle 0.5 ns after
 # the rising edge, because the pulses that use them reach the array later, behind the
-# tree and the clock gates.
+# clock gates.
 set_output_delay -clock clk -max 1.0 [get_ports {ready clear}]
 set_output_delay -clock clk -max -0.5 [get_ports {a[*] d[*]}]
 set_output_delay -clock clk -min 0.0 $level_outputs
