@@ -25,11 +25,11 @@ xload_14 vss vss line_n unused_14 vdd vss nor3
 
 xdrive select go vdd vss wldriver
 
-* four access gates and the wire of a word line
-xcell_0 vdd vdd go vdd vss bitcell
-xcell_1 vdd vdd go vdd vss bitcell
-xcell_2 vdd vdd go vdd vss bitcell
-xcell_3 vdd vdd go vdd vss bitcell
+* Two cells and the sense timer's four read stacks put the access gates of
+* four cells on go. The cells keep their bit lines on nodes of their own, so
+* they draw no read current while go is high.
+xcell_0 open_l0 open_r0 go vdd vss bitcell
+xcell_1 open_l1 open_r1 go vdd vss bitcell
 cwire_line line_n vss 10f
 cwire_go go vss 8f
 .ends wlreplica
