@@ -41,9 +41,8 @@ xcolumn_3 bl_3 br_3
 + wl3 wl7 wl11 wl15 wl19 wl23 wl27 wl31 wl35 wl39 wl43 wl47 wl51 wl55 wl59 wl63
 + pre_n vpre_c3 vdd 0 column
 xslice bl_0 br_0 bl_1 br_1 bl_2 br_2 bl_3 br_3
-+ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d0 wen share_bit recycle_bit clear_bit pre_n sae rst_n q0
++ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d0 wen share_bit recycle_bit clear_bit pre_n sae rst_n dout0
 + vslice vpre_dl 0 bitslice
-xout q0 dout0 vdd 0 wldriver
 xcapture0 clk dout0 0 0 vbench vbench capture0 sky130_fd_sc_hd__dfxtp_1
 cload0 dout0 0 10f
 

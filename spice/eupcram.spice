@@ -28,9 +28,8 @@ xcolumn_0_3 bl_0_3 br_0_3
 + wl3 wl7 wl11 wl15 wl19 wl23 wl27 wl31 wl35 wl39 wl43 wl47 wl51 wl55 wl59 wl63
 + pre_n vpre vdd vss column
 xslice_0 bl_0_0 br_0_0 bl_0_1 br_0_1 bl_0_2 br_0_2 bl_0_3 br_0_3
-+ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d0 wen share recycle clear pre_n sae rst_n q0
++ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d0 wen share recycle clear pre_n sae rst_n dout0
 + vdd vpre vss bitslice
-xout_0 q0 dout0 vdd vss wldriver
 
 * bit 1
 xcolumn_1_0 bl_1_0 br_1_0
@@ -46,9 +45,8 @@ xcolumn_1_3 bl_1_3 br_1_3
 + wl3 wl7 wl11 wl15 wl19 wl23 wl27 wl31 wl35 wl39 wl43 wl47 wl51 wl55 wl59 wl63
 + pre_n vpre vdd vss column
 xslice_1 bl_1_0 br_1_0 bl_1_1 br_1_1 bl_1_2 br_1_2 bl_1_3 br_1_3
-+ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d1 wen share recycle clear pre_n sae rst_n q1
++ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d1 wen share recycle clear pre_n sae rst_n dout1
 + vdd vpre vss bitslice
-xout_1 q1 dout1 vdd vss wldriver
 
 * bit 2
 xcolumn_2_0 bl_2_0 br_2_0
@@ -64,9 +62,8 @@ xcolumn_2_3 bl_2_3 br_2_3
 + wl3 wl7 wl11 wl15 wl19 wl23 wl27 wl31 wl35 wl39 wl43 wl47 wl51 wl55 wl59 wl63
 + pre_n vpre vdd vss column
 xslice_2 bl_2_0 br_2_0 bl_2_1 br_2_1 bl_2_2 br_2_2 bl_2_3 br_2_3
-+ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d2 wen share recycle clear pre_n sae rst_n q2
++ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d2 wen share recycle clear pre_n sae rst_n dout2
 + vdd vpre vss bitslice
-xout_2 q2 dout2 vdd vss wldriver
 
 * bit 3
 xcolumn_3_0 bl_3_0 br_3_0
@@ -82,9 +79,8 @@ xcolumn_3_3 bl_3_3 br_3_3
 + wl3 wl7 wl11 wl15 wl19 wl23 wl27 wl31 wl35 wl39 wl43 wl47 wl51 wl55 wl59 wl63
 + pre_n vpre vdd vss column
 xslice_3 bl_3_0 br_3_0 bl_3_1 br_3_1 bl_3_2 br_3_2 bl_3_3 br_3_3
-+ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d3 wen share recycle clear pre_n sae rst_n q3
++ sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 d3 wen share recycle clear pre_n sae rst_n dout3
 + vdd vpre vss bitslice
-xout_3 q3 dout3 vdd vss wldriver
 
 * wire load estimates
 cwire_pre_n pre_n vss 30f
