@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {M1: replica precharge, restores the line between reads} 0 -380 0 0 0.2 0.2 {}
-T {M2 to M9: four read stacks of the cell's own access and pull-down sizes, so the line falls with the cell current} 0 -355 0 0 0.2 0.2 {}
-T {C1: replica line load, so the line trips after about 70 mV of bit-line split at any corner} 0 -330 0 0 0.2 0.2 {}
-T {M10, M11: trip inverter, strong pull-up to trip high on the falling line} 0 -305 0 0 0.2 0.2 {}
-T {M12, M13: buffer, skewed to pull fire_n down} 0 -280 0 0 0.2 0.2 {}
-T {M14, M15: sae driver, pull-up for 4 slices of drawn sae wiring and sense amplifier tails; pull-down only resets} 0 -255 0 0 0.2 0.2 {}
+T {M2 to M9: four read stacks at the cell's access and pull-down sizes, so the line falls with the cell's read current} 0 -355 0 0 0.2 0.2 {}
+T {C1: replica line load, sets the shortest replica delay} 0 -330 0 0 0.2 0.2 {}
+T {M10, M11: trip inverter, strong regular-vt pull-up so the falling line trips it early} 0 -305 0 0 0.2 0.2 {}
+T {M12, M13: buffer, skewed to pull fire_n down into the driver gate} 0 -280 0 0 0.2 0.2 {}
+T {M14, M15: sae driver, pull-up for the drawn sae wiring of four slices and the sense amplifier tails; the pull-down only resets} 0 -255 0 0 0.2 0.2 {}
 N 120 -130 120 -160 {}
 N 120 -70 120 0 {}
 N 0 -100 80 -100 {}
