@@ -522,3 +522,119 @@ removed 2.787 ns and 199.03 uA (``read`` at ss, 125 C and ``current`` at tt).
 The last is kept. The kept or2_4 latch gate, which the flow needs, costs
 3.1 uA on vddl against the synthesised or3_1, and a kept or2_2 missed the slow
 setup by 0.30 ns.
+
+Sense timer without a DC path
+-----------------------------
+
+The replica word line loaded go with four bit cells whose bit lines were tied
+to vdd, so each of them drew its read current for as long as go was high. The
+sense timer with that replica took 44.0 uA of the average current at tt,
+against 10.8 uA with the replica cells' bit lines floating. The replica line
+of the timer was pulled down by two stacks of four times the cell's width at
+0.25 um length with no added load, so it fell within tens of picoseconds, and
+the trip inverter, buffer and sae driver behind it set the delay. Their hvt
+pull-ups are slower at -40 C than at 125 C while the cell's read current is
+larger, so at ss, 1.62 V sae came 0.68 ns after the word line at -40 C with
+1.50 V of bit-line split, against 0.53 ns and 0.94 V at 125 C. On the routed
+sequencer the access was 3.385 ns at -40 C and 3.136 ns at 125 C (``read``,
+extracted slice, routed sequencer), and the sense amplifier took 0.95 ns from
+sae to its output and the word-line driver at dout another 0.26 ns.
+
+The replica now holds two cells, each with its bit lines on nodes of its own,
+and the timer's four read stacks put the access gates of two more cells on go.
+Each stack has the cell's own access and pull-down sizes, and the four pull a
+replica line with a 2 um square MIM capacitor, so the replica delay follows
+the cell's read current over corner and temperature. The trip inverter has a
+regular-vt pull-up of 1.68 um, the buffer a 4.2 um pull-down and the sae
+driver a 12.6 um pull-up. The sense amplifier's output nor drives dout
+directly, since its pull-up was sized for a flop and 10 fF, and the word-line
+driver behind it was removed (also from the charge bench's copy of the bit).
+
+Read access at ss, 1.62 V (``read``, extracted slice, routed sequencer) and
+average current at tt (``current``, routed sequencer):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timer and output
+     - -40 C
+     - 25 C
+     - 125 C
+     - Split at sae, -40 C and 125 C
+     - Current at tt
+   * - replica cells on vdd, timer as before, word-line driver at dout
+     - 3.385 ns
+     - not run
+     - 3.136 ns
+     - 1501 mV, 945 mV
+     - not run
+   * - open replica bit lines, four cell-sized stacks and the MIM load, hvt
+       trip inverter, buffer pull-down 2.1 um, driver pull-up 12.6 um
+     - 3.074 ns
+     - not run
+     - not run
+     - 1161 mV
+     - not run
+   * - the same, dout from the sense amplifier
+     - 2.902 ns
+     - not run
+     - not run
+     - 1161 mV
+     - not run
+   * - two replica cells and the stacks on go, regular-vt trip pull-up,
+       buffer pull-down 4.2 um (kept)
+     - 2.871 ns
+     - 2.780 ns
+     - 2.700 ns
+     - 1092 mV, 576 mV
+     - 225.8 uA
+
+With the kept timer the average current at tt is 166.8 uA on the synthesised
+sequencer, against 199.0 uA before. sae now comes 0.41 ns after the word line
+at -40 C and 0.31 ns at 125 C (ss, 1.62 V, routed sequencer). The split at sae
+still grows towards the cold end, because the hvt pull-ups of the buffer and
+sae driver, not the replica stacks, set most of the timer's delay, but it
+exceeds the 100 mV that the sense amplifier needs at every corner (``read``,
+extracted slice, routed sequencer, 1.62 V at ss and the corner's own supply
+elsewhere):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split at -40 C
+     - Split at 25 C
+     - Split at 125 C
+     - Longest access
+   * - tt
+     - 1019 mV
+     - 821 mV
+     - 699 mV
+     - 1.826 ns
+   * - ss
+     - 1092 mV
+     - 733 mV
+     - 576 mV
+     - 2.871 ns
+   * - ff
+     - 1156 mV
+     - 952 mV
+     - 893 mV
+     - 1.471 ns
+   * - sf
+     - 1311 mV
+     - 1115 mV
+     - 887 mV
+     - 2.415 ns
+   * - fs
+     - 670 mV
+     - 570 mV
+     - 464 mV
+     - 2.273 ns
+
+On the synthesised sequencer the access at ss, 1.62 V, -40 C is 2.543 ns. The
+fast pattern reads without error at tt and ss (``pattern_fast``, routed
+sequencer), and the sense bench reads every one of its 30 mismatch samples at
+tt with 486 mV to 719 mV of split at sae. The project's row
+``read_access_range`` holds the access at ss, 1.62 V to 3 ns at -40, 25 and
+125 C.
