@@ -588,12 +588,21 @@ average current at tt (``current``, routed sequencer):
      - 2.700 ns
      - 1092 mV, 576 mV
      - 225.8 uA
+   * - and a regular-vt sae driver pull-up
+     - 2.821 ns
+     - not run
+     - not run
+     - 1003 mV
+     - not run
 
 With the kept timer the average current at tt is 166.8 uA on the synthesised
 sequencer, against 199.0 uA before. sae now comes 0.41 ns after the word line
 at -40 C and 0.31 ns at 125 C (ss, 1.62 V, routed sequencer). The split at sae
 still grows towards the cold end, because the hvt pull-ups of the buffer and
-sae driver, not the replica stacks, set most of the timer's delay, but it
+sae driver, not the replica stacks, set most of the timer's delay. A
+regular-vt driver pull-up took 31 ps off sae at -40 C, but it was not kept,
+because a pull-up of 12.6 um at regular threshold leaks far more at the
+standby corner, and it was run at no other temperature or corner. The split
 exceeds the 100 mV that the sense amplifier needs at every corner (``read``,
 extracted slice, routed sequencer, 1.62 V at ss and the corner's own supply
 elsewhere):
@@ -637,4 +646,6 @@ fast pattern reads without error at tt and ss (``pattern_fast``, routed
 sequencer), and the sense bench reads every one of its 30 mismatch samples at
 tt with 486 mV to 719 mV of split at sae. The project's row
 ``read_access_range`` holds the access at ss, 1.62 V to 3 ns at -40, 25 and
+125 C. The standby bench was not run after the change, and the trip
+inverter's regular-vt pull-up of 1.68 um adds to the leakage at ff, 1.98 V,
 125 C.
