@@ -647,5 +647,6 @@ sequencer), and the sense bench reads every one of its 30 mismatch samples at
 tt with 486 mV to 719 mV of split at sae. The project's row
 ``read_access_range`` holds the access at ss, 1.62 V to 3 ns at -40, 25 and
 125 C. The standby current at the fast corner rose from 0.445 uA to
-0.765 uA (``standby``, ff, synthesised sequencer), mostly through the trip
-inverter's regular-vt pull-up, which is off while the macro idles.
+0.765 uA (``standby``, ff, synthesised sequencer). The trip inverter's
+regular-vt pull-up, off while the macro idles, is the likely path, but the
+rise was not split between the changed devices.
