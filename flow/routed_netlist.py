@@ -159,14 +159,28 @@ def read_cdl(text):
 
 
 def read_spef(text):
-    """Total capacitance of each net in farads, by its plain name."""
+    """Total capacitance of each net in farads and the net of each port named in a
+    net's connections, both by plain name."""
     unit = None
     names = {}
     capacitances = {}
+    port_nets = {}
     in_map = False
+    net = None
     for line in text.splitlines():
         words = line.split()
         if not words:
+            continue
+        if words[0] == "*P" and net is not None:
+            if len(words) < 2:
+                raise NetlistError(f"unreadable port line {line.strip()!r}")
+            port = names.get(words[1], plain_name(words[1]))
+            if port_nets.get(port, net) != net:
+                raise NetlistError(f"port {port} is on nets {port_nets[port]} and {net}")
+            port_nets[port] = net
+            continue
+        if words[0] == "*END":
+            net = None
             continue
         if words[0] == "*C_UNIT":
             if len(words) != 3 or words[2].upper() not in CAPACITANCE_UNITS:
@@ -189,22 +203,33 @@ def read_spef(text):
                 capacitances[name] = float(words[2]) * unit
             except ValueError:
                 raise NetlistError(f"unreadable capacitance {words[2]!r} of {name}") from None
+            net = name
         elif words[0].startswith("*") and not words[0][1:].isdigit():
             in_map = False
     if not capacitances:
         raise NetlistError("SPEF has no nets")
-    return capacitances
+    return capacitances, port_nets
 
 
 def build(cdl_text, spef_text, kit_text, source="routed netlist", kit_path="kit"):
     top, ports, instances = read_cdl(cdl_text)
-    capacitances = read_spef(spef_text)
+    capacitances, port_nets = read_spef(spef_text)
     kit = read_kit(kit_text)
 
     # port and net names
+    # The CDL lists the ports by their own names and connects the instances to nets,
+    # which OpenROAD may rename (clear25 for the port clear), so each port takes the
+    # net that the SPEF connects it to.
     names = {}
+    renamed = set()
     for port in ports:
-        names[plain_name(port)] = SUPPLIES.get(port, spice_name(port))
+        port = plain_name(port)
+        net = port_nets.get(port, port)
+        if net in names:
+            raise NetlistError(f"ports {port} and {names[net]} are both on net {net}")
+        if net != port:
+            renamed.add(port)
+        names[net] = SUPPLIES.get(port, spice_name(port))
     port_names = list(names.values())
     lowered = [name.lower() for name in port_names]
     if len(set(lowered)) != len(lowered):
@@ -217,6 +242,8 @@ def build(cdl_text, spef_text, kit_text, source="routed netlist", kit_path="kit"
 
     def node(net):
         net = plain_name(net)
+        if net in renamed and net not in names:
+            raise NetlistError(f"an instance uses the port {net}, whose net is {port_nets[net]}")
         if net not in names:
             name = spice_name(net)
             while name.lower() in used:
