@@ -14,7 +14,7 @@ FLOW_SOURCES := rtl/eupcram_ctrl.sv flow/run_flow.sh flow/config.mk flow/constra
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_LEAVES := precharge colmux senseamp writedriver pump
 
-.PHONY: all setup cells ctrl routed layout stimulus test demo signoff sequencer crossings mismatch datasheet-sweep datasheet clean
+.PHONY: all setup cells ctrl routed layout stimulus metered test demo signoff sequencer crossings mismatch datasheet-sweep datasheet clean
 
 all: cells ctrl layout
 
@@ -59,6 +59,10 @@ setup:
 
 stimulus:
 	$(PYTHON) benches/post/schedule.py benches/stimulus
+
+# the current bench's harness, every block of the macro on meters of its own
+metered:
+	$(PYTHON) benches/post/metering.py benches/harness_metered.inc
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

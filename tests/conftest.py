@@ -20,9 +20,9 @@ def write_dat(path, columns):
             handle.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
 
 
-def run_post(script, folder):
+def run_post(script, folder, *args):
     """Exit code and printed figures of a measurement script run on a folder."""
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", script)], cwd=ROOT,
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post", script), *args], cwd=ROOT,
                             capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     figures = {}
     for line in result.stdout.splitlines():
@@ -43,8 +43,8 @@ def logic_steps(t, changes, initial, vdd, edge):
     return np.interp(t, times, values)
 
 
-def post_exit_on_case(script, case, name, folder):
+def post_exit_on_case(script, case, name, folder, *args):
     """Exit code of a measurement script run on a test case copied in as its wrdata file."""
     with open(os.path.join(CASES, case)) as source:
         (folder / name).write_text(source.read())
-    return run_post(script, folder)[0]
+    return run_post(script, folder, *args)[0]
