@@ -118,9 +118,9 @@ def test_a_meter_of_no_block_fails():
 def test_blocks_and_supplies_must_agree():
     table = metered_run()
     parts = current.blocks(table, 20e-9, 180e-9, metering.macro_plan())
-    table["i(vvdd)"] -= 0.005e-6
+    table["i(vvdd)"] -= 0.0005e-6
     current.check_sum(parts, current.averages(table, 20e-9, 180e-9))
-    table["i(vvdd)"] -= 0.02e-6
+    table["i(vvdd)"] -= 0.001e-6
     with pytest.raises(waves.MeasureError):
         current.check_sum(parts, current.averages(table, 20e-9, 180e-9))
 

@@ -15,7 +15,7 @@ SUPPLIES = ("vvdd", "vvpre", "vvddl")
 # The meters sit in series with the supplies, so the blocks add up to the supplies
 # to the solver's and the table's rounding. A larger gap means a meter is missing
 # or the wrong way round.
-SUM_TOLERANCE_UA = 0.01
+SUM_TOLERANCE_UA = 0.001
 
 
 def mean_ua(table, name, start, stop, positive=False):
