@@ -40,8 +40,9 @@ def blocks(table, start, stop, meters, lines=tuple(metering.line_meter(line) for
     for name in table:
         if name.startswith(("i(vmeter_", "i(vline_")) and name[2:-1] not in planned:
             raise waves.MeasureError(f"meter {name[2:-1]} belongs to no block")
+    metered = {block for _, block in meters}
     for block in metering.BLOCKS:
-        if block != "lines" and block not in {block for _, block in meters}:
+        if block != "lines" and block not in metered:
             raise waves.MeasureError(f"no meter of block {block}")
     if not lines:
         raise waves.MeasureError("no line meter")
