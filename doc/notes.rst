@@ -522,3 +522,25 @@ removed 2.787 ns and 199.03 uA (``read`` at ss, 125 C and ``current`` at tt).
 The last is kept. The kept or2_4 latch gate, which the flow needs, costs
 3.1 uA on vddl against the synthesised or3_1, and a kept or2_2 missed the slow
 setup by 0.30 ns.
+
+Block meters and the routed sequencer
+-------------------------------------
+
+The current bench meters each block of the macro through a 0 V source on
+every supply pin and on each of the sequencer's eight control lines (57
+sources). On the synthesised sequencer the metered run gave the supplies of
+the unmetered deck (199.03 uA in all, 102.09 uA on vddl, 16.554 uA on vpre and
+80.384 uA against 80.385 uA on vdd) with the same 2768 time points, and took
+10.8 min against 7.2 min on a loaded machine (``current`` and an unmetered
+copy of the deck at tt, synthesised sequencer).
+
+On the routed sequencer the metered run did not finish within the bench's
+30 minutes. The unmetered copy of the deck took 12 min and gave 258.03 uA
+(161.03 uA on vddl, 16.642 uA on vpre, 80.353 uA on vdd). A metered run with
+four times the time-out was stopped after 75 min of CPU without a result
+(``current`` at tt, routed netlist). Every meter adds a branch current that
+the simulator's Newton test holds to 1 pA plus the relative tolerance, far
+tighter than the 1 uV held on a node voltage, but that is not the whole cause:
+a metered run with abstol at 1 nA was stopped after 36 min of CPU, three times
+the unmetered deck. The block split of the routed sequencer is therefore not
+measured yet.
