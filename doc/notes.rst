@@ -738,3 +738,25 @@ tt with 486 mV to 719 mV of split at sae. The project's row
 0.765 uA (``standby``, ff, synthesised sequencer). The trip inverter's
 regular-vt pull-up, off while the macro idles, is the likely path, but the
 rise was not split between the changed devices.
+
+Block meters and the routed sequencer
+-------------------------------------
+
+The current bench meters each block of the macro through a 0 V source on
+every supply pin and on each of the sequencer's eight control lines (57
+sources). On the synthesised sequencer the metered run gave the supplies of
+the unmetered deck (199.03 uA in all, 102.09 uA on vddl, 16.554 uA on vpre and
+80.384 uA against 80.385 uA on vdd) with the same 2768 time points, and took
+10.8 min against 7.2 min on a loaded machine (``current`` and an unmetered
+copy of the deck at tt, synthesised sequencer).
+
+On the routed sequencer the metered run did not finish within the bench's
+30 minutes. The unmetered copy of the deck took 12 min and gave 258.03 uA
+(161.03 uA on vddl, 16.642 uA on vpre, 80.353 uA on vdd). A metered run with
+four times the time-out was stopped after 75 min of CPU without a result
+(``current`` at tt, routed netlist). Every meter adds a branch current that
+the simulator's Newton test holds to 1 pA plus the relative tolerance, far
+tighter than the 1 uV held on a node voltage, but that is not the whole cause:
+a metered run with abstol at 1 nA was stopped after 36 min of CPU, three times
+the unmetered deck. The block split of the routed sequencer is therefore not
+measured yet.
