@@ -38,7 +38,7 @@ def test_missing_supply_fails():
 # block figures of the metered run
 
 BLOCK_UA = {"sequencer": 76.0, "lines": 26.0, "timer": 44.0, "slices": 16.0, "precharge": 16.6, "rowdec": 10.0,
-            "coldec": 8.4, "output": 1.5, "cells": 0.3}
+            "coldec": 8.4, "cells": 0.3}
 LINE_METERS = [metering.line_meter(line) for line in metering.LINES]
 PERIOD = 10e-9
 
@@ -103,7 +103,7 @@ def test_a_missing_block_fails():
     del table["i(vmeter_rowdec_vdd)"]
     with pytest.raises(waves.MeasureError):
         current.blocks(table, 20e-9, 180e-9, metering.macro_plan())
-    plan = [(meter, block) for meter, block in metering.macro_plan() if block != "output"]
+    plan = [(meter, block) for meter, block in metering.macro_plan() if block != "coldec"]
     with pytest.raises(waves.MeasureError):
         current.blocks(metered_run(), 20e-9, 180e-9, plan)
 

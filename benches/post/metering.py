@@ -15,7 +15,7 @@ METERED = os.path.join(ROOT, "benches", "harness_metered.inc")
 SUPPLIES = ("vdd", "vpre", "vddl")
 SEQUENCER = "xctrl"
 LINES = ("pre_n", "wl_en", "share", "recycle", "col_en", "wen", "rd", "clear")
-BLOCKS = ("sequencer", "lines", "timer", "slices", "precharge", "rowdec", "coldec", "output", "cells")
+BLOCKS = ("sequencer", "lines", "timer", "slices", "precharge", "rowdec", "coldec", "cells")
 
 # instances by the part of their name before the first underscore
 KINDS = {
@@ -25,7 +25,6 @@ KINDS = {
     "xslice": "slices",
     "xrowdec": "rowdec",
     "xcoldec": "coldec",
-    "xout": "output",
     "xcolumn": "cells",
 }
 
