@@ -1,5 +1,5 @@
-eupcram supply current of each block, recycling writes and reads alternating at 50 MHz
-.include $ROOT/benches/harness_metered.inc
+eupcram supply current, recycling writes and reads alternating at 50 MHz
+.include $ROOT/benches/harness.inc
 .include $ROOT/benches/stimulus/current.inc
 .save i(vvdd) i(vvpre) i(vvddl)
 .control

@@ -63,18 +63,20 @@ def check_sum(parts, supplies):
 
 def measure(bench):
     table = waves.load(os.path.join(waves.run_dir(), "current.dat"))
-    if bench == "current":
+    if bench in ("current", "blocks"):
         slots = schedule.timeline(schedule.current())
         start, stop = slots[0].edge, slots[-1].end
         supplies = averages(table, start, stop)
-        parts = blocks(table, start, stop, metering.macro_plan())
-        check_sum(parts, supplies)
+        if bench == "blocks":
+            parts = blocks(table, start, stop, metering.macro_plan())
+            check_sum(parts, supplies)
         waves.emit("avg_ua", sum(supplies.values()))
         waves.emit("vddl_ua", supplies["vvddl"])
         waves.emit("vpre_ua", supplies["vvpre"])
         waves.emit("vdd_ua", supplies["vvdd"])
-        for block in metering.BLOCKS:
-            waves.emit(f"block_{block}_ua", parts[block])
+        if bench == "blocks":
+            for block in metering.BLOCKS:
+                waves.emit(f"block_{block}_ua", parts[block])
     elif bench == "standby":
         supplies = averages(table, *schedule.STANDBY_WINDOW)
         waves.emit("ua", sum(supplies.values()))
