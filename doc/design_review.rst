@@ -399,3 +399,78 @@ These cases were met while the sequencer was taken through the stock flow and it
        access gate and the latch gate on the clock pin, and the flow's own tree
        is removed (design notes).
      - ``current`` and ``read`` on the routed netlist, ``flow`` bench
+
+Review of the second landing
+----------------------------
+
+The landed macro was read as netlists and run with a supply meter on each
+block and at held-out crossings. These findings were carried into the work
+that made the routed sequencer the signed-off netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The average current and the read access were met only on the
+       synthesised sequencer. On the routed one the macro took 258.0 uA at tt
+       and the read access at ss, 1.62 V was 3.136 ns at 125 C, the word line
+       0.3 ns later behind the tree.
+     - high
+     - Every macro bench simulates the routed netlist. The clock is one kept
+       clkbuf_2 with the access and latch gates on the pin: 225.6 uA before
+       the timer change, word line 1.117 ns.
+     - ``current`` at tt and ``read`` at ss, both on the routed netlist, in CI
+   * - 37
+     - The sense timer's replica cells conducted read current through each
+       read's slot, 44.0 uA of the average.
+     - high
+     - The replica cells' bit lines are left open, and the timer discharges
+       its own line through cell-sized read stacks. The macro fell from 199.0
+       to 166.8 uA on the synthesised netlist.
+     - ``current`` at tt; ``current_blocks`` (outside CI)
+   * - 38
+     - At 16 rows the pump saves about 3.5 uA of bit-line current in the
+       current traffic while its lines take 5.9 uA, so the datasheet's claim
+       that the macro suits write-dominated chips is not shown by its figures.
+     - medium
+     - Not fixed: the current by block on the routed netlist was not measured
+       (pending ``current_blocks_routed``), and the datasheet is not yet
+       rewritten on it.
+     - pending ``current_blocks_routed`` and ``total_charge_ratio_stretch``
+   * - 39
+     - The read access at ss, 1.62 V was 3.073 ns at -40 C, because the timer
+       fired with 1.47 V of split.
+     - medium
+     - The timer tracks the cell through read stacks of the cell's sizes, and
+       dout is driven by the sense amplifier's output gate. On the routed
+       netlist the access is 2.871, 2.780 and 2.700 ns at -40, 25 and 125 C.
+     - project row ``read_access_range``
+   * - 40
+     - A macro run holds about 3 GB, and eight at once left 534 MB free, so the
+       kernel could kill runs.
+     - medium
+     - The memory is the kit's binned models expanded for every transistor,
+       out of the project's reach. CI sets the runs at once from the memory
+       so that a quarter stays free, and prints the lowest free memory.
+     - CI log, ``tools/memory_peak.py``
+   * - 41
+     - The slice row's pending reason started with 'tool:' although signoff
+       works as described: the bit cell and word-line driver are not drawn,
+       and the precharge was listed without its layout.
+     - low
+     - The precharge is listed with its layout in both configurations, and
+       the row is listed as open drawing work.
+     - ``signoff/bitslice.toml``
+   * - 42
+     - Build logs were committed at the root, and a hand-written Verilog
+       reader made the simulated netlist.
+     - low
+     - The logs are removed, and the netlist comes from the flow's own
+       write_cdl and SPEF through ``flow/routed_netlist.py``.
+     - tree, ``make all``
