@@ -54,7 +54,15 @@ array, decoders and sense timer are schematics, and the sequencer is the
 routed netlist of the stock OpenROAD flow, with the kit's transistor netlists
 of its cells and the wire capacitance of each net (`make routed`). The run of
 a2f3e07 still simulated the sequencer's synthesised cells, without clock
-buffer or wiring, and the design notes give the routed sequencer's figures.
+buffer or wiring, and an older sense timer, so the table below is that run's
+and not the present design's. The present design's figures print in the CI
+log, and the design notes give the single runs that shaped it (read access on
+the routed netlist at ss, 1.62 V: 2.871, 2.780 and 2.700 ns at -40, 25 and
+125 C).
+
+CI sets the number of sign-off runs at once from the machine's memory, because
+a macro run holds about 3 GB (five at once on the 24 GB machine, so that a
+quarter stays free), and prints the lowest free memory of the run.
 
 | Row | Limit | Result | Source | Corner | Bench |
 | --- | --- | --- | --- | --- | --- |
