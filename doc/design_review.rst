@@ -433,16 +433,16 @@ that made the routed sequencer the signed-off netlist.
      - The replica cells' bit lines are left open, and the timer discharges
        its own line through cell-sized read stacks. The macro fell from 199.0
        to 166.8 uA on the synthesised netlist.
-     - ``current`` at tt; ``current_blocks`` (outside CI)
+     - ``current`` at tt, which prints every block (timer 11.9 uA, macro
+       198.55 uA on the routed netlist)
    * - 38
      - At 16 rows the pump saves about 3.5 uA of bit-line current in the
        current traffic while its lines take 5.9 uA, so the datasheet's claim
        that the macro suits write-dominated chips is not shown by its figures.
      - medium
-     - Not fixed: the current by block on the routed netlist was not measured
-       (pending ``current_blocks_routed``), and the datasheet is not yet
-       rewritten on it.
-     - pending ``current_blocks_routed`` and ``total_charge_ratio_stretch``
+     - The current bench prints the current of every block. The datasheet is
+       not yet rewritten on it.
+     - ``current`` at tt; pending ``total_charge_ratio_stretch``
    * - 39
      - The read access at ss, 1.62 V was 3.073 ns at -40 C, because the timer
        fired with 1.47 V of split.
