@@ -760,3 +760,10 @@ tighter than the 1 uV held on a node voltage, but that is not the whole cause:
 a metered run with abstol at 1 nA was stopped after 36 min of CPU, three times
 the unmetered deck. The block split of the routed sequencer is therefore not
 measured yet.
+
+The metered run that did not finish used the routed netlist of the stock tree.
+On the routed netlist with the one-buffer clock and the timer without its DC
+path it finished in 13.9 minutes beside two other runs (``current`` at tt):
+198.55 uA in all, of which the sequencer core took 103.2 uA, its lines
+29.7 uA, the timer 11.9 uA, the slices 18.0 uA, the precharge 16.9 uA, the row
+decoder 10.2 uA, the column decoder 8.5 uA and the cells 0.26 uA.
