@@ -129,7 +129,7 @@ def test_current_bench_prints_every_figure(tmp_path):
     slots = schedule.timeline(schedule.current())
     table = metered_run(stop=slots[-1].end + 10e-9)
     write_dat(tmp_path / "current.dat", table)
-    code, figures = run_post("current.py", tmp_path, "blocks")
+    code, figures = run_post("current.py", tmp_path, "current")
     assert code == 0
     assert figures["avg_ua"] == pytest.approx(sum(BLOCK_UA.values()), rel=1e-3)
     assert figures["vddl_ua"] == pytest.approx(BLOCK_UA["sequencer"] + BLOCK_UA["lines"], rel=1e-3)
@@ -138,22 +138,15 @@ def test_current_bench_prints_every_figure(tmp_path):
         assert figures[f"block_{block}_ua"] == pytest.approx(value, rel=1e-3)
 
 
-def test_supplies_alone_of_the_plain_bench(tmp_path):
+def test_run_without_meters_fails(tmp_path):
     slots = schedule.timeline(schedule.current())
     table = metered_run(stop=slots[-1].end + 10e-9)
     table = {name: values for name, values in table.items() if not name.startswith("i(v.") and "meter" not in name}
     write_dat(tmp_path / "current.dat", table)
-    code, figures = run_post("current.py", tmp_path, "current")
-    assert code == 0
-    assert figures["avg_ua"] == pytest.approx(sum(BLOCK_UA.values()), rel=1e-3)
-    assert figures["vdd_ua"] == pytest.approx(BLOCK_UA["timer"] + BLOCK_UA["slices"] + BLOCK_UA["rowdec"]
-                                              + BLOCK_UA["coldec"] + BLOCK_UA["cells"], rel=1e-3)
-    assert not any(name.startswith("block_") for name in figures)
-    assert run_post("current.py", tmp_path, "blocks")[0] != 0
+    assert run_post("current.py", tmp_path, "current")[0] != 0
 
 
 def test_garbled_or_missing_run_fails(tmp_path):
     assert run_post("current.py", tmp_path, "current")[0] != 0
     assert post_exit_on_case("current.py", "garbled.dat", "current.dat", tmp_path, "current") != 0
-    assert post_exit_on_case("current.py", "garbled.dat", "current.dat", tmp_path, "blocks") != 0
     assert post_exit_on_case("current.py", "garbled.dat", "current.dat", tmp_path, "standby") != 0

@@ -63,20 +63,18 @@ def check_sum(parts, supplies):
 
 def measure(bench):
     table = waves.load(os.path.join(waves.run_dir(), "current.dat"))
-    if bench in ("current", "blocks"):
+    if bench == "current":
         slots = schedule.timeline(schedule.current())
         start, stop = slots[0].edge, slots[-1].end
         supplies = averages(table, start, stop)
-        if bench == "blocks":
-            parts = blocks(table, start, stop, metering.macro_plan())
-            check_sum(parts, supplies)
+        parts = blocks(table, start, stop, metering.macro_plan())
+        check_sum(parts, supplies)
         waves.emit("avg_ua", sum(supplies.values()))
         waves.emit("vddl_ua", supplies["vvddl"])
         waves.emit("vpre_ua", supplies["vvpre"])
         waves.emit("vdd_ua", supplies["vvdd"])
-        if bench == "blocks":
-            for block in metering.BLOCKS:
-                waves.emit(f"block_{block}_ua", parts[block])
+        for block in metering.BLOCKS:
+            waves.emit(f"block_{block}_ua", parts[block])
     elif bench == "standby":
         supplies = averages(table, *schedule.STANDBY_WINDOW)
         waves.emit("ua", sum(supplies.values()))
