@@ -438,6 +438,91 @@ and the narrowed share switches meet the low supply and the heat. The share
 half lasts 2.5 ns, so at 0.45 ns the line still settles to within 0.4 % of its
 level before the switches open, and the budget stays on the pending list.
 
+Runs of the redrawn sense timer and the routed sequencer
+--------------------------------------------------------
+
+Once the sense timer had its cell-sized replica stacks and the sequencer was
+simulated as its routed netlist, read, ctrl_smoke and pattern_fast were run
+again at the five crossings (``make crossings BENCHES="read ctrl_smoke
+pattern_fast"``, device bypass on, schematic of the bit slice with its wire
+estimates, routed sequencer). The read bench runs each crossing at its own
+temperature and again at -40, 25 and 125 C, because the row
+``read_access_range`` sets those three. Every limit holds: 0 errors in each
+pattern run, and the longest access is 2.528 ns at ss_hot moved to -40 C,
+which is the ss corner with high passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_hot_low
+     - ff_cold
+     - tt_rc_high
+     - tt_rc_low
+     - Limit holds
+   * - ``read.access_ns`` at -40, 25, 125 C
+     - 2.528, 2.475, 2.387
+     - 1.735, 1.698, 1.722
+     - 1.164, 1.194, 1.306
+     - 1.581, 1.580, 1.627
+     - 1.577, 1.591, 1.624
+     - yes (3 ns)
+   * - ``read.split_mv`` at sae, -40 and 125 C
+     - 1231.5, 736.6
+     - 1237.5, 907.4
+     - 1370.2, 1093.6
+     - 1292.5, 866.0
+     - 1259.4, 835.7
+     - yes (100 mV)
+   * - ``ctrl_smoke.errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - yes
+   * - ``ctrl_smoke.gap_ns``
+     - 2.375
+     - 2.377
+     - 2.413
+     - 2.390
+     - 2.390
+     - yes (2 ns budget)
+   * - ``ctrl_smoke.clk_to_wl_ns``
+     - 0.515
+     - 0.349
+     - 0.241
+     - 0.332
+     - 0.332
+     - no limit
+   * - ``ctrl_smoke.vddl_ua``
+     - 127.9
+     - 135.2
+     - 159.0
+     - 142.5
+     - 142.5
+     - no limit
+   * - ``pattern_fast.errors``
+     - 0 of 32
+     - 0 of 32
+     - 0 of 32
+     - 0 of 32
+     - 0 of 32
+     - yes
+   * - ``pattern_fast.wl_unselected_max_v``
+     - 0.0027
+     - 0.0032
+     - 0.0025
+     - 0.0025
+     - 0.0025
+     - yes (0.3 V)
+
+The access at ss_hot and 125 C (2.387 ns) is that of the schematic with the
+wire estimates; sign-off holds the row on the extracted slice (design notes,
+sense timer without a DC path, 2.700 ns). The two tt crossings differ only in
+the pump, which no read path passes.
+
 Mismatch records
 ----------------
 
@@ -513,6 +598,6 @@ samples.
 Not run
 -------
 
-The longer benches (pattern_recycle, read, charge, current, standby,
-ctrl_refresh and the all-word runs) and the sense bench under mismatch were not
-run at the crossings. No figure here comes from an extracted layout.
+The longer benches (pattern_recycle, charge, current, standby, ctrl_refresh
+and the all-word runs) and the sense bench under mismatch were not run at the
+crossings; read ran only on the redrawn timer and routed sequencer above. No figure here comes from an extracted layout.

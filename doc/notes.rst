@@ -767,3 +767,47 @@ path it finished in 13.9 minutes beside two other runs (``current`` at tt):
 198.55 uA in all, of which the sequencer core took 103.2 uA, its lines
 29.7 uA, the timer 11.9 uA, the slices 18.0 uA, the precharge 16.9 uA, the row
 decoder 10.2 uA, the column decoder 8.5 uA and the cells 0.26 uA.
+
+Run time of a macro run
+-----------------------
+
+A clean CI run at five macro runs at once did not finish within two hours:
+the routed sequencer made each run slower than the synthesised one, and the
+refresh bench, which started after every locked row's bench, ran last. The
+read bench at tt (85 ns, 1285 time points) took 138 s and held 3.005 GB.
+Profiling that one deck gave:
+
+- The step bound is not the lever. With ``bypass=1`` and a 0.2 ns or 0.5 ns
+  maximum step the run took 108 s and 109 s with 1076 and 1026 points: the
+  truncation error, not the bound, sets the step, so no ``.tran`` was changed.
+- Gear integration, a looser abstol and rshunt gave no gain on this deck.
+- Device bypass (``.options bypass=1``): ngspice skips the evaluation of a
+  device whose terminal voltages moved less than its tolerances since the last
+  iteration, and most of the 4,300 kit devices sit still at any time point.
+  The run took 100 s against 138 s with the same 1285 points and memory, and
+  the figures moved by at most 0.01 % (access 1.58788 ns against 1.58803 ns,
+  word line 0.722758 ns against 0.72278 ns, sae 0.917039 ns against
+  0.917063 ns, split 1064.38 mV against 1064.23 mV).
+
+Both configurations of the macro and the sequencer set ``bypass=1`` in their
+``[spice]`` table. With it, six runs at once at tt gave (``signoff sim``, one
+bench each, routed sequencer): pattern_fast 4.9 min, 0 errors; pattern_recycle
+6.0 min, 0 errors; current 5.7 min, 198.665 uA (198.55 uA in the metered run
+without bypass above); model 1.4 min, ratio 0.6829; charge 12.5 min, ratio
+0.6858; ctrl_refresh 16.2 min, 0 errors and the refresh after 515 periods, as
+without bypass. The refresh bench, the sequencer alone over 2.6 us, is the
+longest run of sign-off and holds 0.81 GB against 2.87 GB for a macro run, so
+its two rows moved to a configuration of their own, ``signoff/sequencer.toml``,
+which CI runs in a second lane beside the macro's runs from the start, with
+the drawn blocks' configurations after it (README, CI).
+
+Refresh at the skewed corners
+-----------------------------
+
+The refresh rows are judged at tt, ss and ff, the slowest and fastest corners
+of logic on the kit's cells. On the routed sequencer with device bypass the
+bench was run once at sf and fs as well (``signoff sim signoff/eupcram.toml
+ctrl_refresh --corner sf,fs``, before the rows moved to
+``signoff/sequencer.toml``): 0 errors and the refresh after 515 periods at
+both, with 70.4 uA (sf) and 74.3 uA (fs) on vddl while idle. The sf run took
+26.8 minutes beside four other runs, against 16.2 minutes for tt.

@@ -46,14 +46,18 @@ def test_missing_log_fails(tmp_path):
 
 def test_jobs_leave_a_quarter_free():
     total = 24 * GIB
-    count = signoff_jobs.jobs(total, 8)
-    assert count == 5
-    assert signoff_jobs.BASE_KB + count * signoff_jobs.RUN_KB <= 0.75 * total
+    macro, side = signoff_jobs.jobs(total, 8)
+    assert (macro, side) == (5, 2)
+    used = signoff_jobs.BASE_KB + macro * signoff_jobs.RUN_KB + side * signoff_jobs.SIDE_RUN_KB
+    assert used <= 0.75 * total
+    # one more macro run would eat into the free quarter
+    assert used + signoff_jobs.RUN_KB > 0.75 * total
 
 
 def test_jobs_bounded_by_cores():
-    assert signoff_jobs.jobs(64 * GIB, 2) == 2
-    assert signoff_jobs.jobs(8 * GIB, 8) == 1
+    assert signoff_jobs.jobs(64 * GIB, 2) == (1, 1)
+    assert signoff_jobs.jobs(64 * GIB, 8) == (6, 2)
+    assert signoff_jobs.jobs(8 * GIB, 8) == (1, 2)
 
 
 def test_too_small_a_machine_fails():

@@ -224,7 +224,11 @@ On a fresh machine two commands do all the set-up:
 | `make test` | installs what is missing, builds everything from source and runs the project's own tests |
 
 CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+`signoff/` in two lanes at once: the macro's (`eupcram.toml`) in one, and in
+the other the sequencer alone (`sequencer.toml`, the refresh rows, the longest
+runs of sign-off but under 1 GB each), the drawn bit cell and the drawn bit
+slice. It prints both lanes' verdicts, the lowest free memory of the run,
+`signoff/pending` and its own minutes.
 
 Before a release, four runs at tt write every word and read it back, with the
 low address nibble, the high one and their complements as data, so that a word
@@ -267,7 +271,7 @@ and 125 C.
 | `rtl/` | eupcram_ctrl and the real-number model eupcram_model in SystemVerilog |
 | `flow/` | the stock OpenROAD flow of eupcram_ctrl (script, configuration, SDC, hooks), its figures and the converter of the routed netlist to SPICE with the kit's cells |
 | `benches/` | ngspice decks, their stimulus and their measurement scripts (`benches/post/`), the model bench (`benches/model/`), and the Icarus testbench and reset test of the sequencer (`benches/sequencer/`) |
-| `signoff/` | the sign-off configurations of the macro and of the drawn bit slice, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the macro, of the sequencer alone, of the drawn bit slice and of the bit cell, the locked limits and the pending list |
 | `crossings/` | the configuration of the corner crossings, outside CI |
 | `tests/` | tests of the measurement scripts, cases and planted faults |
 | `doc/` | the datasheet and its plots, the references of the model, the sequencer testbench and the flow, design review, design notes and corner crossings |
