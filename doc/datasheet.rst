@@ -12,7 +12,17 @@ corner. The mode pin selects recycling writes at 50 MHz or full-swing fast
 writes at 100 MHz. Reads run at 100 MHz in either mode.
 
 The macro is intended for descriptor and flow-table memories in network and
-optical-link chips, where write energy dominates and the word is narrow.
+optical-link chips with narrow words. At its 16 rows the pump does not yet pay
+for itself in supply charge: a recycling write at tt draws 35.4 fC less from
+the bit-line supply than a fast write's 112.5 fC for each bit, and driving the
+pump's share and recycle lines takes 38.5 fC (charge bench, extracted slice,
+routed sequencer), so a recycling write costs about as much supply charge as a
+fast write. Of the 198.7 uA that the macro draws at tt with writes and reads
+alternating at 50 MHz, 132.9 uA is the sequencer and its control lines, and
+the four bit slices and the bit-line precharge together take 34.9 uA (power
+section). The saving
+grows with the bit-line capacitance, that is with the number of rows, while
+the drive of the pump's lines does not depend on it.
 
 .. image:: datasheet/pump_sheet.png
    :alt: pump schematic
@@ -190,8 +200,8 @@ Timing
      - the release must fall in a low half
    * - read access, clk at E0 to dout at 50 %
      -
-     - 3.07 ns
-     - worst over supply and temperature, at ss, 1.62 V, -40 C (2.79 ns at 125 C)
+     - 2.53 ns
+     - ss, 1.62 V, worst of -40, 25 and 125 C, at -40 C (2.39 ns at 125 C)
    * - recycling write, request to next request
      - 20 ns
      -
@@ -205,14 +215,15 @@ Timing
      - 519 periods
      - ready low for five periods
 
-.. image:: datasheet/read_access.png
-   :alt: read access over supply and temperature
-
-The read access at ss over the supply range at three temperatures comes from
-``make datasheet-sweep`` on the extracted slice. The specification's 3 ns
-limit is set at 1.62 V and 125 C (2.79 ns). At 1.62 V the access is 2.89 ns at
-25 C and 3.07 ns at -40 C, because the sense timer fires with more split than
-it needs when cold, and the timing table gives the slowest case.
+The read access at ss and 1.62 V is 2.528 ns at -40 C, 2.475 ns at 25 C and
+2.387 ns at 125 C (``read``, extracted slice, routed sequencer). The
+specification's 3 ns limit is set at 125 C, and the project's row holds the
+same limit at all three temperatures. The access is longest at the cold end,
+because the sense timer fires with more split than it needs when cold
+(1232 mV at -40 C against 737 mV at 125 C). The sweep over the supply range
+(``make datasheet-sweep``) was not run on this design; its last run, on the
+synthesised sequencer and the earlier sense timer, gave the longest access
+at 1.62 V.
 
 Operating conditions
 --------------------
@@ -235,13 +246,14 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from one clean run of the continuous integration on a
-fresh clone of commit a2f3e07 (``signoff run signoff/eupcram.toml``, and
-``signoff/bitslice.toml`` for the slice row), which ended SIGNOFF PASS on the
-macro and SIGNOFF OPEN on the slice, whose row signoff cannot hold. "Extracted
-slice" means that the drawn bit slice is simulated as its extraction
-(capacitance only), with the array, decoders and sense timer as schematics and
-the sequencer as the kit's transistor netlists of its synthesised cells.
-Limits are maxima unless they say otherwise.
+fresh clone of commit RUNCOMMIT (``signoff run`` on ``signoff/eupcram.toml``,
+``signoff/sequencer.toml`` for the refresh rows and ``signoff/bitslice.toml``
+for the slice row). RUNVERDICT "Extracted slice" means that the drawn bit
+slice is simulated as its extraction (capacitance only), with the array,
+decoders and sense timer as schematics and the sequencer as the routed netlist
+of the stock flow: the kit's transistor netlists of its cells, its clock
+buffer and the wire capacitance of each net. Limits are maxima unless they say
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -255,13 +267,13 @@ Limits are maxima unless they say otherwise.
      - Bench
    * - Pattern write and read, fast writes at 100 MHz
      - 0 errors
-     - 0 errors, highest unselected word line 3.9 mV
+     - 0 errors, highest unselected word line 4.0 mV
      - every corner
      - extracted slice
      - pattern_fast
    * - Pattern write and read, recycling writes at 50 MHz
      - 0 errors
-     - 0 errors, highest unselected word line 3.9 mV
+     - 0 errors, highest unselected word line 3.7 mV
      - every corner
      - extracted slice
      - pattern_recycle
@@ -273,7 +285,7 @@ Limits are maxima unless they say otherwise.
      - sense
    * - Bit-line charge, recycling over fast write, typical
      - 0.7
-     - 0.684 (steady 0.682)
+     - 0.686 (steady 0.683)
      - tt
      - extracted slice
      - charge
@@ -285,13 +297,13 @@ Limits are maxima unless they say otherwise.
      - charge
    * - Total write charge, pump drive included (stretch)
      - 0.85
-     - 1.150, not met
+     - 1.135, not met
      - tt
      - extracted slice
      - charge
    * - Read access, clk to dout
      - 3 ns
-     - 2.787 ns
+     - 2.387 ns
      - ss, 1.62 V, 125 C
      - extracted slice
      - read
@@ -315,20 +327,20 @@ Limits are maxima unless they say otherwise.
      - write_trip
    * - Average supply current, writes and reads at 50 MHz
      - 200 uA
-     - 199.0 uA (102.1 uA on vddl)
+     - 198.7 uA (132.9 uA on vddl)
      - tt
      - extracted slice
      - current
    * - Standby current (stretch)
      - 5 uA
-     - 0.445 uA
+     - 0.810 uA
      - ff, 1.98 V, 125 C
      - extracted slice
      - standby
    * - Model charge ratio against the transistors
      - 10 %
-     - 1.44 %
-     - worst at ss
+     - 1.46 %
+     - worst at tt
      - model and extracted slice
      - model
    * - Sequencer bench failures
@@ -357,13 +369,13 @@ Limits are maxima unless they say otherwise.
      - flow
    * - Worst setup slack, slow
      - 0 ns or more
-     - 0.030 ns
+     - 0.000 ns
      - ss_100C_1v60
      - routed layout
      - flow
    * - Worst hold slack, slow
      - 0 ns or more
-     - 0.589 ns
+     - 0.594 ns
      - ss_100C_1v60
      - routed layout
      - flow
@@ -375,37 +387,49 @@ Limits are maxima unless they say otherwise.
      - flow
    * - Worst hold slack, fast
      - 0 ns or more
-     - 0.181 ns
+     - 0.182 ns
      - ff_n40C_1v95
      - routed layout
      - flow
    * - Recycling write after 2.6 us of idle, over the write before it (project row)
      - 1.01
      - 0.998
-     - worst at ff
+     - worst at tt
      - extracted slice
      - pump_idle
    * - Sequencer schedule over a pump refresh (project row)
      - 0 errors
      - 0
      - tt, ss, ff
-     - synthesised sequencer on transistors
+     - routed sequencer on transistors
      - ctrl_refresh
    * - Clock edges from reset release to the refresh (project row)
      - 512 to 519
      - 515
      - tt, ss, ff
-     - synthesised sequencer on transistors
+     - routed sequencer on transistors
      - ctrl_refresh
+   * - Read access, clk to dout, over the temperature range (project row)
+     - 3 ns
+     - 2.528 ns (2.475 ns at 25 C, 2.387 ns at 125 C)
+     - ss, 1.62 V, worst at -40 C
+     - extracted slice
+     - read
+   * - Average supply current, the design's own budget (project row)
+     - 150 uA
+     - 198.7 uA, not met
+     - tt
+     - extracted slice
+     - current
    * - Model charge ratio (project row)
      - 0.8
-     - 0.707
+     - 0.706
      - worst at ff
      - model
      - model
    * - Model charge ratio, typical (project row)
      - 0.7
-     - 0.684
+     - 0.683
      - tt
      - model
      - model
@@ -416,13 +440,68 @@ Limits are maxima unless they say otherwise.
      - extracted slice
      - slice
 
-The average current is met by 1.0 uA. The read access over the whole range is
+The average current is met by 1.3 uA. The read access over the whole range is
 given in the timing table, from the read sweep (``make datasheet-sweep``).
-Further figures of the charge bench at tt: share level 0.295 and return level
-0.304 of vdd, pump nodes within -0.077 V and 0.81 V, 0.567 for the first write
-after reset, 109.2 fC for a fast write, and of a recycling write's drive 19.7
+Further figures of the charge bench at tt: share level 0.298 and return level
+0.304 of vdd, pump nodes within -0.077 V and 0.82 V, 0.563 for the first write
+after reset, 112.5 fC for a fast write, and of a recycling write's drive 19.7
 fC on the share line and 18.7 fC on the recycle line. Each refresh, spread
-over its interval, adds 1.35 fC a write.
+over its interval, adds 1.38 fC a write.
+
+Power
+-----
+
+The current bench runs writes and reads alternating at 50 MHz at tt and
+meters each block of the macro through a 0 V source on each of its supply
+pins and on each of the sequencer's eight control lines. The blocks add up to
+the three supplies (``current``, tt, extracted slice, routed sequencer, clean
+CI run of RUNCOMMIT):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Supply
+     - Average current
+   * - sequencer, its control lines left out
+     - vddl
+     - 103.3 uA
+   * - sequencer control lines: pre_n, wl_en, share, recycle, col_en, wen, rd, clear
+     - vddl
+     - 29.6 uA
+   * - sense timer with its replica word line
+     - vdd
+     - 11.9 uA
+   * - four bit slices (column mux, sense amplifier, write driver, pump)
+     - vdd
+     - 18.0 uA
+   * - bit-line and data-line precharge
+     - vpre
+     - 16.9 uA
+   * - row decoder with the word-line drivers
+     - vdd
+     - 10.3 uA
+   * - column decoder
+     - vdd
+     - 8.5 uA
+   * - bit cells
+     - vdd
+     - 0.3 uA
+   * - total (row ``average_current``, at most 200 uA)
+     -
+     - 198.7 uA
+
+Most of the current is the sequencer's: its clock pins and flip-flops switch
+at 200 MHz whether or not an operation runs, and its lines drive the
+precharge gates of the whole array and the pump's switches. The project's own
+goal of 150 uA at tt is not met. Per bit and write at tt, the charge bench
+gives 112.5 fC of precharge charge for a fast write and 77.1 fC for a
+recycling one (ratio 0.686), a saving of 35.4 fC, against 19.7 fC on the
+share line and 18.7 fC on the recycle line, and 1.4 fC of each write's share
+of the pump refresh. The worst recycling write, all of this included, draws
+1.135 times the supply charge of a fast write (stretch row
+``total_charge_ratio``, 0.85, not met). The standby current at ff, 1.98 V,
+125 C is 0.81 uA (``standby``).
 
 Curves
 ------

@@ -811,3 +811,29 @@ ctrl_refresh --corner sf,fs``, before the rows moved to
 ``signoff/sequencer.toml``): 0 errors and the refresh after 515 periods at
 both, with 70.4 uA (sf) and 74.3 uA (fs) on vddl while idle. The sf run took
 26.8 minutes beside four other runs, against 16.2 minutes for tt.
+
+Charge windows behind the routed sequencer's clock
+--------------------------------------------------
+
+The first clean CI run with the routed sequencer in every macro bench (commit
+ba3e98d) gave no charge figure at ss: the charge bench's check that every line
+is within 5 mV of vdd at each window's end found the data line 9.6 mV short
+(``charge`` at ss, extracted slice; the same with and without device bypass,
+two ``signoff sim`` runs). The windows ran from clock edge to clock edge, but
+pre_n follows the clock pin through the sequencer's clock buffer and gates,
+and at ss its precharge half started 1.1 ns after the nominal half (0.6 ns at
+tt), so the precharge that closes a write was still running at the next edge:
+the data line rose from 1.436 V at 43.6 ns to 1.611 V at the 45 ns edge and
+settled by 45.5 ns, before pre_n rose at about 46 ns.
+
+A window now runs from the end of one precharge to the end of the next: 0.2 ns
+before pre_n reaches 10 % of its high level after the clock edge, because the
+rise itself couples onto the lines through the precharge devices' gates (at
+the 10 % point the bit lines were already 10 mV off). Where no rise follows
+within half a period, after the last write, the window ends half a period
+after the edge. The settle limit of 5 mV is unchanged. Re-measured from the
+saved waveforms of that run, the lines are within 1.3 mV at every window end
+at every corner, and the charge ratio moved by at most 0.001 (0.6851 at tt,
+0.6830 at ss, 0.6995 at ff, 0.6857 at sf, 0.6926 at fs; total ratio 1.134 at
+tt). The slice bench's windows, whose pre_n comes from the bench, moved its
+ratio by at most 0.006 (sf, 0.682 to 0.688).

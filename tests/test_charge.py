@@ -19,7 +19,7 @@ def synthetic_charge(ratios, gap_cut=0.0, setting=1.0, ops=None):
     the reference, recycling write k that times ratios[k] (0.65 by default)."""
     ops = ops or schedule.charge()
     slots = schedule.timeline(ops)
-    t = np.arange(0, slots[-1].end + 2e-9, 20e-12)
+    t = np.arange(0, slots[-1].end + 4e-9, 20e-12)
     table = {"time": t}
     for name in ["vvpre_c0", "vvpre_c1", "vvpre_c2", "vvpre_c3", "vvpre_dl", "vvslice",
                  "vmeter_share", "vmeter_recycle", "vmeter_clear"]:
@@ -68,7 +68,8 @@ def synthetic_charge(ratios, gap_cut=0.0, setting=1.0, ops=None):
             line = "xslice.dlb" if slot.op.data & 1 else "xslice.dl"
             table[line][(t >= slot.edge + half) & (t < slot.edge + 2 * half)] = 0.31 * VDD
             table[line][(t >= slot.edge + 2 * half) & (t < slot.edge + 6 * half)] = 0.33 * VDD
-        precharge = (t >= slot.end - half) & (t < slot.end - 1e-12)
+        # the precharge current has died down well before pre_n rises
+        precharge = (t >= slot.end - half) & (t < slot.end - 0.3e-9)
         width = np.count_nonzero(precharge) * 20e-12
         table["i(vvpre_c%d)" % (slot.op.addr % 4)][precharge] = -scale * FAST_COLUMN / width
         table["i(vvpre_dl)"][precharge] = -scale * FAST_LINES / width
@@ -200,5 +201,39 @@ def test_a_late_phase_shrinks_the_gap():
 def test_missing_supply_fails():
     table = synthetic_charge({})
     del table["i(vvpre_dl)"]
+    with pytest.raises(waves.MeasureError):
+        measure(table)
+
+
+def late_sequencer(table, lag=1.1e-9):
+    """The table with every signal lagging the clock edges by lag, as behind the
+    routed sequencer's clock buffer at the slow corner, and each data line still
+    20 mV short of vdd at the clock edge, which the precharge closes before pre_n
+    rises."""
+    t = table["time"]
+    shift = int(round(lag / (t[1] - t[0])))
+    late = {"time": t}
+    for name, values in table.items():
+        if name != "time":
+            late[name] = np.concatenate([np.full(shift, values[0]), values[:-shift]])
+    for slot in schedule.timeline(schedule.charge()):
+        for line in ("xslice.dl", "xslice.dlb"):
+            near = (t > slot.edge - 0.2e-9) & (t < slot.edge + 0.5e-9)
+            late[line][near] = VDD - 0.02
+    return late
+
+
+def test_windows_follow_a_late_precharge():
+    figures = measure(late_sequencer(synthetic_charge({1: 0.72})))
+    assert figures["ratio"] == pytest.approx(0.72, rel=0.01)
+    assert figures["steady_ratio"] == pytest.approx(0.65, rel=0.01)
+    assert figures["fast_fc"] == pytest.approx(50, rel=0.01)
+    assert figures["settle_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_no_precharge_at_a_window_edge_fails():
+    table = synthetic_charge({})
+    edge = schedule.timeline(schedule.charge())[4].edge
+    table["pre_n"][np.abs(table["time"] - edge) < 0.2e-9] = VDD
     with pytest.raises(waves.MeasureError):
         measure(table)

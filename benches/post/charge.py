@@ -17,6 +17,14 @@ SETTLE = 0.1e-9
 PUMP_LINES = (("vmeter_share", "share"), ("vmeter_recycle", "recycle"))
 CLEAR_LINE = ("vmeter_clear", "clear")
 EDGE_GUARD = 0.2e-9
+# A window runs from the end of one precharge to the end of the next: from the
+# clock edge to just before pre_n starts to rise (EDGE_GUARD before it reaches 10 %
+# of its high level, which already couples onto the lines). The
+# sequencer's outputs lag its clock pin by its clock buffer and gates (about
+# 1.1 ns at ss on the routed netlist), so at the edge itself a line can still be
+# precharging. Where no rise follows within half a period (an idle after the last
+# write) the precharge runs on, and the window ends half a period after the edge.
+PRECHARGE_END = 0.1
 # a settled window: lines within 5 mV of vdd at its ends, and 0.5 fC at most drawn by a
 # column that no write opens, beyond its median in writes of the same kind
 SETTLED_V = 5e-3
@@ -48,14 +56,39 @@ def driven_charge(table, meter, line, start, stop):
     return charge
 
 
+def precharge_end(table, edge):
+    """End of the precharge that runs at a window's clock edge."""
+    t = waves.column(table, "time")
+    pre_n = waves.column(table, "pre_n")
+    level = PRECHARGE_END * float(np.max(pre_n))
+    if waves.value_at(t, pre_n, edge) > level:
+        raise waves.MeasureError(f"no precharge at the window edge {edge * 1e9:.2f} ns")
+    try:
+        rise = waves.cross(t, pre_n, level, "rise", after=edge)
+    except waves.MeasureError:
+        rise = None
+    late = edge + schedule.PERIOD / 2
+    if rise is None or rise > late:
+        if late > t[-1]:
+            raise waves.MeasureError(f"the run ends before the precharge at {edge * 1e9:.2f} ns does")
+        return late
+    # the rise of pre_n couples onto the lines through the precharge devices' gates
+    return max(edge, rise - EDGE_GUARD)
+
+
+def window(table, slot):
+    return precharge_end(table, slot.edge), precharge_end(table, slot.end)
+
+
 def write_charges(table, slot):
     """Precharge charge of one write, per column and for the data lines, the bit
     slice's own supply charge (write driver, sense amplifier) and the charge of the
     pump's share and recycle lines."""
-    columns = [supply_charge(table, f"vvpre_c{c}", slot.edge, slot.end) for c in range(COLUMNS)]
-    lines = supply_charge(table, "vvpre_dl", slot.edge, slot.end)
-    drive = supply_charge(table, "vvslice", slot.edge, slot.end)
-    pump_lines = [driven_charge(table, meter, line, slot.edge, slot.end) for meter, line in PUMP_LINES]
+    start, stop = window(table, slot)
+    columns = [supply_charge(table, f"vvpre_c{c}", start, stop) for c in range(COLUMNS)]
+    lines = supply_charge(table, "vvpre_dl", start, stop)
+    drive = supply_charge(table, "vvslice", start, stop)
+    pump_lines = [driven_charge(table, meter, line, start, stop) for meter, line in PUMP_LINES]
     return columns, lines, drive, pump_lines
 
 
@@ -69,7 +102,7 @@ def balance(table, ops, vdd):
     names = [f"{side}_{c}" for c in range(COLUMNS) for side in ("bl", "br")] + ["xslice.dl", "xslice.dlb"]
     lines = [waves.column(table, name) for name in names]
     slots = schedule.timeline(ops)
-    ends = [slot.edge for slot in slots] + [slots[-1].end]
+    ends = [precharge_end(table, edge) for edge in [slot.edge for slot in slots] + [slots[-1].end]]
     settle = max(abs(waves.value_at(t, line, when) - vdd) for line in lines for when in ends)
     # each column leaks at its own rate, set by the words its cells hold, and at a
     # rate of its own in each kind of write, whose precharge takes another share of it
@@ -77,13 +110,15 @@ def balance(table, ops, vdd):
     rates = []
     for c in range(COLUMNS):
         for kind in ("fast", "recycle"):
-            idle = [supply_charge(table, f"vvpre_c{c}", slot.edge, slot.end) for slot in slots
-                    if slot.op.kind == kind and slot.op.addr % COLUMNS != c]
+            idle = [(supply_charge(table, f"vvpre_c{c}", start, stop), stop - start)
+                    for start, stop in (window(table, slot) for slot in slots
+                                        if slot.op.kind == kind and slot.op.addr % COLUMNS != c)]
             if not idle:
                 continue
-            typical = float(np.median(idle))
-            rates.append(typical / (schedule.PERIODS[kind] * schedule.PERIOD))
-            excess = max([excess] + [abs(charge - typical) for charge in idle])
+            # windows differ a little in length where the precharge ends late
+            typical = float(np.median([charge / length for charge, length in idle]))
+            rates.append(typical)
+            excess = max([excess] + [abs(charge - typical * length) for charge, length in idle])
     leakage = float(np.mean(rates))
     if settle > SETTLED_V:
         raise waves.MeasureError(f"a line is {settle * 1e3:.1f} mV off the precharge level at a window's end")
