@@ -246,9 +246,11 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from one clean run of the continuous integration on a
-fresh clone of commit RUNCOMMIT (``signoff run`` on ``signoff/eupcram.toml``,
+fresh clone of commit f8c423a (``signoff run`` on ``signoff/eupcram.toml``,
 ``signoff/sequencer.toml`` for the refresh rows and ``signoff/bitslice.toml``
-for the slice row). RUNVERDICT "Extracted slice" means that the drawn bit
+for the slice row). It ended SIGNOFF PASS on the macro and on the sequencer,
+and SIGNOFF OPEN on the bit slice, whose row waits for the drawn bit cell and
+word-line driver. "Extracted slice" means that the drawn bit
 slice is simulated as its extraction (capacitance only), with the array,
 decoders and sense timer as schematics and the sequencer as the routed netlist
 of the stock flow: the kit's transistor netlists of its cells, its clock
@@ -285,19 +287,19 @@ otherwise.
      - sense
    * - Bit-line charge, recycling over fast write, typical
      - 0.7
-     - 0.686 (steady 0.683)
+     - 0.685 (steady 0.683)
      - tt
      - extracted slice
      - charge
    * - Bit-line charge, recycling over fast write
      - 0.8
-     - 0.704
+     - 0.699
      - worst at ff
      - extracted slice
      - charge
    * - Total write charge, pump drive included (stretch)
      - 0.85
-     - 1.135, not met
+     - 1.134, not met
      - tt
      - extracted slice
      - charge
@@ -339,8 +341,8 @@ otherwise.
      - standby
    * - Model charge ratio against the transistors
      - 10 %
-     - 1.46 %
-     - worst at tt
+     - 0.91 %
+     - worst at sf
      - model and extracted slice
      - model
    * - Sequencer bench failures
@@ -435,7 +437,7 @@ otherwise.
      - model
    * - Bit slice alone with its four columns (slice row)
      - 0.8
-     - 0.718, not held by sign-off (pending)
+     - 0.709, not held by sign-off (pending)
      - worst at ff
      - extracted slice
      - slice
@@ -455,7 +457,7 @@ The current bench runs writes and reads alternating at 50 MHz at tt and
 meters each block of the macro through a 0 V source on each of its supply
 pins and on each of the sequencer's eight control lines. The blocks add up to
 the three supplies (``current``, tt, extracted slice, routed sequencer, clean
-CI run of RUNCOMMIT):
+CI run of f8c423a):
 
 .. list-table::
    :header-rows: 1
@@ -496,15 +498,20 @@ at 200 MHz whether or not an operation runs, and its lines drive the
 precharge gates of the whole array and the pump's switches. The project's own
 goal of 150 uA at tt is not met. Per bit and write at tt, the charge bench
 gives 112.5 fC of precharge charge for a fast write and 77.1 fC for a
-recycling one (ratio 0.686), a saving of 35.4 fC, against 19.7 fC on the
+recycling one (ratio 0.685), a saving of 35.4 fC, against 19.7 fC on the
 share line and 18.7 fC on the recycle line, and 1.4 fC of each write's share
 of the pump refresh. The worst recycling write, all of this included, draws
-1.135 times the supply charge of a fast write (stretch row
+1.134 times the supply charge of a fast write (stretch row
 ``total_charge_ratio``, 0.85, not met). The standby current at ff, 1.98 V,
 125 C is 0.81 uA (``standby``).
 
 Curves
 ------
+
+The two charge curves are from the clean CI run of a2f3e07, on the synthesised
+sequencer and with windows from clock edge to clock edge; they were not drawn
+again from the run of the table above, whose charge figures at tt differ from
+that run's by under 0.002 in ratio.
 
 .. image:: datasheet/charge_per_write.png
    :alt: bit-line charge per recycling write

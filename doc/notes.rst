@@ -837,3 +837,13 @@ at every corner, and the charge ratio moved by at most 0.001 (0.6851 at tt,
 0.6830 at ss, 0.6995 at ff, 0.6857 at sf, 0.6926 at fs; total ratio 1.134 at
 tt). The slice bench's windows, whose pre_n comes from the bench, moved its
 ratio by at most 0.006 (sf, 0.682 to 0.688).
+
+With both lanes, clean CI runs on a fresh clone with an empty HOME took 45
+minutes (commit ba3e98d, 30.1 % of the memory free at its peak) and 40 minutes
+(commit f8c423a, 30.0 % free, 16.47 of 23.54 GB used). In the latter the macro
+lane took 34 minutes (its spec rows 1885 s at five runs at once) and the
+second lane 40, of which the sequencer's three refresh runs, two at once, took
+37 (2120 s). The 30 minutes that the project aims at are not reached: the
+refresh bench at ss takes about 27 minutes alone, and starting all three
+refresh runs at once would leave about 26 % free by the memory rule of
+``tools/signoff_jobs.py`` with no margin, so it was not tried.

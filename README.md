@@ -43,47 +43,52 @@ Reads run at 100 MHz in either mode.
 
 The datasheet (`doc/datasheet.rst`) is the reference for users of the macro:
 pins, slot timing, operating conditions, the electrical table with every row
-of the specification and of the project, and the main curves. Its figures are
-from one clean CI run of commit a2f3e07 on a fresh clone (29 minutes on 8
-cores), which ended SIGNOFF PASS on `signoff/eupcram.toml` (26 of 26 rows, 3
-of 3 planted faults caught) and SIGNOFF OPEN on `signoff/bitslice.toml`,
-whose one row signoff cannot hold (see the pending list).
+of the specification and of the project, the current of each block, and the
+main curves. Its figures and the table below are from one clean CI run of
+commit f8c423a on a fresh clone with an empty HOME (40 minutes on 8
+cores, 30.0 % of the memory free at its peak), which ended SIGNOFF PASS on
+`signoff/eupcram.toml` (25 of 25 rows, 3 of 3 planted faults caught) and on
+`signoff/sequencer.toml`, and SIGNOFF OPEN on `signoff/bitslice.toml` and
+`signoff/bitcell.toml`, whose rows wait for the drawn array (see the pending
+list).
 
 The drawn bit slice is simulated as its extraction in every macro bench. The
 array, decoders and sense timer are schematics, and the sequencer is the
 routed netlist of the stock OpenROAD flow, with the kit's transistor netlists
-of its cells and the wire capacitance of each net (`make routed`). The run of
-a2f3e07 still simulated the sequencer's synthesised cells, without clock
-buffer or wiring, and an older sense timer, so the table below is that run's
-and not the present design's. The present design's figures print in the CI
-log, and the design notes give the single runs that shaped it (read access on
-the routed netlist at ss, 1.62 V: 2.871, 2.780 and 2.700 ns at -40, 25 and
-125 C).
+of its cells, its clock buffer and the wire capacitance of each net
+(`make routed`).
 
-CI sets the number of sign-off runs at once from the machine's memory, because
-a macro run holds about 3 GB (five at once on the 24 GB machine, so that a
-quarter stays free), and prints the lowest free memory of the run.
+CI runs two lanes at once. The macro's configuration takes as many runs at
+once as leave a quarter of the memory free beside the second lane (five on
+the 24 GB machine, `tools/signoff_jobs.py`), because a macro run holds about
+3 GB; the second lane runs the sequencer alone (two runs at once, under 1 GB
+each), then the drawn bit cell and bit slice. In the run above the macro lane
+took 34 minutes and the second lane 40, of which the sequencer took 37: its
+refresh runs at tt and ss start together, and ff follows tt. CI prints the lowest free memory.
 
 | Row | Limit | Result | Source | Corner | Bench |
 | --- | --- | --- | --- | --- | --- |
 | pattern, fast writes at 100 MHz | 0 errors | 0 errors | extracted slice | every corner | pattern_fast |
 | pattern, recycling writes at 50 MHz | 0 errors | 0 errors | extracted slice | every corner | pattern_recycle |
 | reads through the bit slice under mismatch | 0 errors | 0 errors in 30 samples | extracted slice | tt | sense |
-| bit-line charge, recycling over fast write, typical | 0.7 | 0.684 | extracted slice | tt | charge |
-| bit-line charge, recycling over fast write, every corner | 0.8 | 0.704 | extracted slice | worst at ff | charge |
-| total write charge, pump drive included (stretch) | 0.85 | **1.150, not met** | extracted slice | tt | charge |
-| read access, clock pin to dout | 3 ns | 2.787 ns | extracted slice | ss, 1.62 V, 125 C | read |
+| bit-line charge, recycling over fast write, typical | 0.7 | 0.685 | extracted slice | tt | charge |
+| bit-line charge, recycling over fast write, every corner | 0.8 | 0.699 | extracted slice | worst at ff | charge |
+| total write charge, pump drive included (stretch) | 0.85 | **1.134, not met** | extracted slice | tt | charge |
+| read access, clock pin to dout | 3 ns | 2.387 ns | extracted slice | ss, 1.62 V, 125 C | read |
+| read access over the temperature range (project row) | 3 ns | 2.528 ns | extracted slice | ss, 1.62 V, worst at -40 C | read |
 | read SNM | 120 mV | 314.8 mV | schematic | worst at sf | snm |
 | read SNM, mean minus 3 sigma | 40 mV | 250.0 mV | schematic | worst at sf, 30 samples | snm |
 | write trip point | 250 mV | 537.6 mV | schematic | ss, 1.62 V, -40 C | write_trip |
-| average supply current, writes and reads at 50 MHz | 200 uA | 199.0 uA | extracted slice | tt | current |
-| standby current (stretch) | 5 uA | 0.445 uA | extracted slice | ff, 1.98 V, 125 C | standby |
-| model charge ratio against the transistors | 10 % | 1.44 % | model | worst at ss | model |
+| average supply current, writes and reads at 50 MHz | 200 uA | 198.7 uA | extracted slice | tt | current |
+| average supply current, the design's own budget (project row) | 150 uA | **198.7 uA, not met** | extracted slice | tt | current |
+| standby current (stretch) | 5 uA | 0.810 uA | extracted slice | ff, 1.98 V, 125 C | standby |
+| model charge ratio against the transistors | 10 % | 0.91 % | model | worst at sf | model |
 | sequencer bench, failures | 0 | 0 | RTL | none | sequencer |
 | sequencer reset test, unknown outputs | 0 | 0 | RTL | none | sequencer |
 | flow: violations, derate | 0, 5 % | 0, 5 % | routed layout | slow and fast | flow |
-| flow: slow setup and hold slack | 0 ns | 0.030 ns, 0.589 ns | routed layout | slow | flow |
-| flow: fast setup and hold slack | 0 ns | 0.000 ns, 0.181 ns | routed layout | fast | flow |
+| flow: slow setup and hold slack | 0 ns | 0.000 ns, 0.594 ns | routed layout | slow | flow |
+| flow: fast setup and hold slack | 0 ns | 0.000 ns, 0.182 ns | routed layout | fast | flow |
+| sequencer schedule and refresh interval (project rows) | 0 errors, 512 to 519 periods | 0, 515 | routed sequencer | tt, ss, ff | ctrl_refresh |
 
 The datasheet lists the project's own rows as well. Everything not met or not
 built is listed in `signoff/pending`.
