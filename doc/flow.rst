@@ -123,6 +123,8 @@ read             ss, 125 C    access 2.781 ns, word line 1.117 ns, sae 1.611 ns
 current          tt           225.6 uA (limit 200), 128.5 uA of it on vddl
 ===============  ===========  ========================================================
 
-ctrl_refresh was not run again on this tree. The current row is not met by
-this netlist alone. The clock tree's share of it and the attempts that led to
+ctrl_refresh was not run again on this tree; on the later routed netlist it
+gave 0 errors and the refresh after 515 periods at tt, ss and ff (sequencer
+configuration, clean CI run of f8c423a) and at sf and fs (one run, design
+notes). The current row is not met by this netlist alone. The clock tree's share of it and the attempts that led to
 the present tree are in the design notes.
