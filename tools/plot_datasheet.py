@@ -59,9 +59,10 @@ def charge_per_write(run):
     folder = os.path.join(run, "spec", "charge", "tt")
     table = waves.load(os.path.join(folder, "charge.dat"))
     recycling, fast = charge.traffic(schedule.charge())
+    ends = charge.window_ends(table, schedule.charge())
 
     def lines(slot):
-        columns, data_lines, _, _ = charge.write_charges(table, slot)
+        columns, data_lines, _, _ = charge.write_charges(table, slot, ends)
         return sum(columns) + data_lines
 
     reference = sum(lines(slot) for slot in fast) / len(fast)

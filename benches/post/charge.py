@@ -56,35 +56,37 @@ def driven_charge(table, meter, line, start, stop):
     return charge
 
 
-def precharge_end(table, edge):
-    """End of the precharge that runs at a window's clock edge."""
+def window_ends(table, ops):
+    """End of the precharge that runs at each window's clock edge, by edge: every
+    slot's edge and the last slot's end."""
     t = waves.column(table, "time")
     pre_n = waves.column(table, "pre_n")
     level = PRECHARGE_END * float(np.max(pre_n))
-    if waves.value_at(t, pre_n, edge) > level:
-        raise waves.MeasureError(f"no precharge at the window edge {edge * 1e9:.2f} ns")
-    try:
-        rise = waves.cross(t, pre_n, level, "rise", after=edge)
-    except waves.MeasureError:
-        rise = None
-    late = edge + schedule.PERIOD / 2
-    if rise is None or rise > late:
-        if late > t[-1]:
-            raise waves.MeasureError(f"the run ends before the precharge at {edge * 1e9:.2f} ns does")
-        return late
-    # the rise of pre_n couples onto the lines through the precharge devices' gates
-    return max(edge, rise - EDGE_GUARD)
+    slots = schedule.timeline(ops)
+    ends = {}
+    for edge in [slot.edge for slot in slots] + [slots[-1].end]:
+        if waves.value_at(t, pre_n, edge) > level:
+            raise waves.MeasureError(f"no precharge at the window edge {edge * 1e9:.2f} ns")
+        try:
+            rise = waves.cross(t, pre_n, level, "rise", after=edge)
+        except waves.MeasureError:
+            rise = None
+        late = edge + schedule.PERIOD / 2
+        if rise is None or rise > late:
+            if late > t[-1]:
+                raise waves.MeasureError(f"the run ends before the precharge at {edge * 1e9:.2f} ns does")
+            ends[edge] = late
+        else:
+            # the rise of pre_n couples onto the lines through the precharge devices' gates
+            ends[edge] = max(edge, rise - EDGE_GUARD)
+    return ends
 
 
-def window(table, slot):
-    return precharge_end(table, slot.edge), precharge_end(table, slot.end)
-
-
-def write_charges(table, slot):
+def write_charges(table, slot, ends):
     """Precharge charge of one write, per column and for the data lines, the bit
     slice's own supply charge (write driver, sense amplifier) and the charge of the
-    pump's share and recycle lines."""
-    start, stop = window(table, slot)
+    pump's share and recycle lines, over its window (ends from window_ends)."""
+    start, stop = ends[slot.edge], ends[slot.end]
     columns = [supply_charge(table, f"vvpre_c{c}", start, stop) for c in range(COLUMNS)]
     lines = supply_charge(table, "vvpre_dl", start, stop)
     drive = supply_charge(table, "vvslice", start, stop)
@@ -92,7 +94,7 @@ def write_charges(table, slot):
     return columns, lines, drive, pump_lines
 
 
-def balance(table, ops, vdd):
+def balance(table, ops, vdd, ends):
     """Largest distance of a line from the precharge level at a window's ends, the
     mean leakage of a column that a write leaves alone, and the largest charge
     that such a column draws in one window beyond its median in windows of the
@@ -102,17 +104,16 @@ def balance(table, ops, vdd):
     names = [f"{side}_{c}" for c in range(COLUMNS) for side in ("bl", "br")] + ["xslice.dl", "xslice.dlb"]
     lines = [waves.column(table, name) for name in names]
     slots = schedule.timeline(ops)
-    ends = [precharge_end(table, edge) for edge in [slot.edge for slot in slots] + [slots[-1].end]]
-    settle = max(abs(waves.value_at(t, line, when) - vdd) for line in lines for when in ends)
+    settle = max(abs(waves.value_at(t, line, when) - vdd) for line in lines for when in ends.values())
     # each column leaks at its own rate, set by the words its cells hold, and at a
     # rate of its own in each kind of write, whose precharge takes another share of it
     excess = 0.0
     rates = []
     for c in range(COLUMNS):
         for kind in ("fast", "recycle"):
-            idle = [(supply_charge(table, f"vvpre_c{c}", start, stop), stop - start)
-                    for start, stop in (window(table, slot) for slot in slots
-                                        if slot.op.kind == kind and slot.op.addr % COLUMNS != c)]
+            spans = [(ends[slot.edge], ends[slot.end]) for slot in slots
+                     if slot.op.kind == kind and slot.op.addr % COLUMNS != c]
+            idle = [(supply_charge(table, f"vvpre_c{c}", start, stop), stop - start) for start, stop in spans]
             if not idle:
                 continue
             # windows differ a little in length where the precharge ends late
@@ -183,7 +184,8 @@ def write_figures(table, ops, vdd, overhead=0.0):
     share. total_ratio adds the slice's own drive, the pump's share and recycle
     lines and the given overhead of each recycling write."""
     recycling, fast = traffic(ops)
-    charges = {id(slot): write_charges(table, slot) for slot in recycling + fast}
+    ends = window_ends(table, ops)
+    charges = {id(slot): write_charges(table, slot, ends) for slot in recycling + fast}
 
     def lines(slot):
         columns, data_lines, _, _ = charges[id(slot)]
@@ -202,7 +204,7 @@ def write_figures(table, ops, vdd, overhead=0.0):
     unselected = [sum(q for c, q in enumerate(charges[id(slot)][0]) if c != slot.op.addr % COLUMNS)
                   for slot in recycling]
     share, returned = levels(table, steady[-1], vdd)
-    settle, leakage, idle = balance(table, ops, vdd)
+    settle, leakage, idle = balance(table, ops, vdd, ends)
     t = waves.column(table, "time")
     after_reset = t > schedule.FIRST_REQUEST - schedule.PERIOD
     nodes = [waves.column(table, name)[after_reset] for name in PUMP_NODES]
