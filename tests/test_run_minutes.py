@@ -44,6 +44,11 @@ def test_fault_reruns_keep_their_own_name(tmp_path):
     assert table[os.path.join("faults", "pump_half", "model")] == (1, pytest.approx(2.0))
 
 
+def test_run_outside_spec_keeps_its_path(tmp_path):
+    make_run(tmp_path / "faults" / "crossed", 0, 30, deck="run.log.cmd")
+    assert run_minutes.minutes_by_bench(tmp_path) == {os.path.join("faults", "crossed"): (1, pytest.approx(0.5))}
+
+
 def test_unfinished_run_fails(tmp_path):
     folder = tmp_path / "spec" / "charge" / "tt"
     folder.mkdir(parents=True)

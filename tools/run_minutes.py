@@ -15,10 +15,11 @@ STARTS = ("run.sp", "run.log.cmd")
 
 def bench_of(relative):
     """Bench name of a run folder given relative to the signoff folder, with the
-    path above its spec/ folder for a fault's rerun."""
+    path above its spec/ folder for a fault's rerun; a run outside spec/ (a
+    fault's check) keeps its own path."""
     parts = relative.split(os.sep)
     if "spec" not in parts:
-        return os.sep.join(parts[:-1]) or parts[0]
+        return relative
     index = len(parts) - 1 - parts[::-1].index("spec")
     if index + 1 >= len(parts):
         raise ValueError(f"{relative}: no bench below spec/")
