@@ -90,6 +90,16 @@ cwire_d2 d2 0 10f
 cwire_d3 d3 0 10f
 
 .include $ROOT/benches/stimulus/charge.inc
+
+* The cells of the traffic are set opposite to their first write during reset, so that
+* every write flips its cell without the fast writes that would otherwise set them.
+vcellset cellset 0 pwl(0 1 6n 1 6.1n 0)
+.model cellset_switch sw vt=0.5 ron=1k roff=1e15
+sset_0 xcolumn_0.xcell0.qb 0 cellset 0 cellset_switch
+sset_1 xcolumn_1.xcell0.q 0 cellset 0 cellset_switch
+sset_2 xcolumn_2.xcell0.qb 0 cellset 0 cellset_switch
+sset_3 xcolumn_3.xcell0.q 0 cellset 0 cellset_switch
+
 .save v(share) v(recycle) v(clear) v(pre_n) v(wl0) v(wl1) v(wl2) v(wl3)
 .save v(xslice.dl) v(xslice.dlb) v(xslice.xpump.out) v(xslice.xpump.cap1) v(xslice.xpump.cap2)
 .save v(bl_0) v(br_0) v(bl_1) v(br_1) v(bl_2) v(br_2) v(bl_3) v(br_3)

@@ -1,3 +1,6 @@
+import os
+import re
+
 import numpy as np
 import pytest
 
@@ -77,8 +80,8 @@ def synthetic_charge(ratios, gap_cut=0.0, setting=1.0, ops=None):
     return table
 
 
-def measure(table):
-    return charge.measure_charge(table, schedule.charge(), VDD)
+def measure(table, ops=None):
+    return charge.measure_charge(table, ops or schedule.charge(), VDD)
 
 
 def test_steady_ratio_and_levels():
@@ -111,7 +114,21 @@ def test_worst_write_in_either_order(ratios):
 
 
 def test_setting_writes_are_not_the_reference():
-    assert measure(synthetic_charge({}, setting=2.0))["fast_fc"] == pytest.approx(50, rel=0.01)
+    ops = schedule.setting_writes() + schedule.charge()
+    assert measure(synthetic_charge({}, setting=2.0, ops=ops), ops)["fast_fc"] == pytest.approx(50, rel=0.01)
+
+
+def test_every_write_flips_the_cell_that_the_deck_sets():
+    deck = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "charge.sp")
+    with open(deck) as handle:
+        switches = re.findall(r"^sset_\d+ xcolumn_(\d)\.xcell(\d+)\.(qb?) 0 ", handle.read(), re.MULTILINE)
+    # a cell whose q is pulled low holds 0, one whose qb is pulled low holds 1
+    memory = {int(row) * 4 + int(column): int(node == "qb") for column, row, node in switches}
+    assert len(memory) == len(switches)
+    for op in schedule.charge():
+        if op.is_write:
+            assert memory[op.addr] != op.data & 1, f"write of {op.data:x} to {op.addr} flips nothing"
+            memory[op.addr] = op.data & 1
 
 
 def test_last_write_counts():
