@@ -847,3 +847,135 @@ second lane 40, of which the sequencer's three refresh runs, two at once, took
 refresh bench at ss takes about 27 minutes alone, and starting all three
 refresh runs at once would leave about 26 % free by the memory rule of
 ``tools/signoff_jobs.py`` with no margin, so it was not tried.
+
+Run time of the charge bench
+----------------------------
+
+The charge bench was the longest macro bench of sign-off, at about 12 minutes
+a run and 58 core-minutes over its five corners in the clean CI run of
+f8c423a. The time of a run follows its accepted time points, and the charge
+tolerance of 1e-16 (charge figures that moved with the time step) triples them:
+at tt the 345 ns traffic took 15,932 points, against 5,286 with the default
+tolerance (``signoff sim signoff/eupcram.toml charge --corner tt``, extracted
+slice, routed sequencer, 12.9 minutes beside five other runs).
+
+The four fast writes that set each cell opposite to its first recycling write
+were removed. The deck now sets the same four cells during reset through
+switches on their storage nodes, which open at 6 ns and leave 1e15 ohm, so
+every write still flips its cell and the traffic is 300 ns long. A test of
+the charge script checks the switches against the first write of each address.
+The first recycling write now follows the warm-up directly instead of 40 ns
+of fast writes. At tt the run took 13,842 points and 613 s, against 15,932
+points and 772 s, with ss beside it in both cases (``signoff sim``, extracted
+slice, routed sequencer).
+
+Simulator settings were tried on copies of the tt deck, against the sign-off
+setting of trapezoidal integration and a charge tolerance of 1e-16, on the
+300 ns traffic where no length is given:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Points
+     - Worst ratio
+     - Note
+   * - sign-off setting, 345 ns traffic
+     - 15,932
+     - 0.6851
+     - reference
+   * - sign-off setting, 300 ns traffic
+     - 13,700
+     - 0.6842
+     - single writes up to 0.004 off the sign-off deck of the same traffic
+   * - default charge tolerance, 345 ns traffic
+     - 5,286
+     - 0.6755
+     - fast writes 0.8 fC higher, the high line 23 mV lower at a write's end
+   * - the same, with the simulator's own integral of every metered current
+     - 5,286
+     - 0.6755
+     - within 0.0001 of the script's integral, so the waveforms are off, not
+       the integration of the current samples
+   * - charge tolerance 1e-15
+     - 7,916
+     - 0.6890
+     - every write 0.004 to 0.006 higher
+   * - charge tolerance 1e-15, gear
+     - 11,705
+     - 0.6869
+     - fast writes 0.9 fC lower, recycle line 0.5 fC lower
+   * - gear
+     - --
+     - --
+     - stopped after 15 minutes, slower than trapezoidal
+   * - trapezoidal damping, ``xmu=0.4``
+     - 13,650
+     - 0.6825
+     - no fewer points, fast writes 0.5 fC higher
+
+None of them holds the ratio within 0.001 at fewer points, so the sign-off
+setting is kept. The settings were not the only source of spread: the same
+300 ns traffic in the scratch deck and in the sign-off deck, whose elements
+are named and ordered otherwise, gave single writes up to 0.004 apart (the
+write after the reads on column 1, 0.6805 against 0.6843), while the worst
+write moved by 0.0002. The worst write is a steady one at every corner
+(column 2 with data 1 at tt and ff, column 3 with data 0 at ss), and the
+other steady writes and the writes after the reads lie within 0.003 of it.
+The recycling writes were therefore all kept, because a worst figure over
+fewer of them would read lower by chance.
+
+The bench with the cells set during reset gave, against the runs before it
+(``signoff sim signoff/eupcram.toml charge --corner tt,ss,sf,fs,ff -j 2``,
+extracted slice, routed sequencer; the earlier sf and fs ratios are those of
+the clean CI run of f8c423a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst ratio
+     - First write
+     - Total ratio
+     - Points
+     - Run time
+   * - tt
+     - 0.6851, 0.6843
+     - 0.5629, 0.5642
+     - 1.1344, 1.1340
+     - 15,932, 13,842
+     - 12.9, 10.2 min
+   * - ss
+     - 0.6830, 0.6825
+     - 0.5991, 0.6015
+     - 1.1334, 1.1346
+     - 16,579, 14,450
+     - 13.6, 11.0 min
+   * - sf
+     - 0.6857, 0.6854
+     - --, 0.5710
+     - --, 1.1539
+     - --, 14,486
+     - --, 10.7 min
+   * - fs
+     - 0.6926, 0.6920
+     - --, 0.6056
+     - --, 1.1235
+     - --, 12,447
+     - --, 9.0 min
+   * - ff
+     - 0.6995, 0.6988
+     - 0.5706, 0.5673
+     - 1.1407, 1.1396
+     - 15,026, 13,080
+     - 11.0, 9.2 min
+
+The worst ratio moved by at most 0.0008, the fast write by at most 0.16 fC,
+the share and return levels by at most 0.0002 of vdd, the pump lines by
+0.002 fC and the refresh charge by 0.002 fC a write, and the phase gap by
+under 1 ps (1.566 ns at ss, 1.641 ns at sf). The first write moved by 0.001
+to 0.003, because it now follows the warm-up directly and because single
+writes spread by that much, and the total ratio at ss by 0.0012, which is its
+share of the same spread. The five runs took 50 core-minutes beside other
+runs, against about 58 before, so the goal of about 25 is not reached with
+figures held to 0.001.

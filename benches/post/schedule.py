@@ -199,7 +199,8 @@ def reference_writes():
 def charge():
     """Eight recycling writes of alternating data over the bit's four columns, two
     reads, two more recycling writes, and four fast writes as the reference. The
-    deck sets every cell opposite to its first write during reset, so every write flips its cell, as the reference writes do."""
+    deck sets every cell opposite to its first write during reset, so every
+    write flips its cell, as the reference writes do."""
     burst = [Op("recycle", a, word(d)) for a, d in zip([0, 1, 2, 3, 1, 0, 3, 2], [0, 1, 0, 1, 0, 1, 0, 1])]
     reads = [Op("read", a) for a in [0, 1]]
     after = [Op("recycle", 0, word(0)), Op("recycle", 1, word(1))]
