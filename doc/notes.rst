@@ -862,7 +862,7 @@ slice, routed sequencer, 12.9 minutes beside five other runs).
 The four fast writes that set each cell opposite to its first recycling write
 were removed. The deck now sets the same four cells during reset through
 switches on their storage nodes, which open at 6 ns and leave 1e15 ohm, so
-every write still flips its cell and the traffic is 300 ns long. A test of
+every write still flips its cell and the run is 305 ns long. A test of
 the charge script checks the switches against the first write of each address.
 The first recycling write now follows the warm-up directly instead of 40 ns
 of fast writes. At tt the run took 13,842 points and 613 s, against 15,932
@@ -871,7 +871,7 @@ slice, routed sequencer).
 
 Simulator settings were tried on copies of the tt deck, against the sign-off
 setting of trapezoidal integration and a charge tolerance of 1e-16, on the
-300 ns traffic where no length is given:
+new traffic (ending 5 ns earlier, at 300 ns) where no length is given:
 
 .. list-table::
    :header-rows: 1
@@ -887,7 +887,7 @@ setting of trapezoidal integration and a charge tolerance of 1e-16, on the
    * - sign-off setting, 300 ns traffic
      - 13,700
      - 0.6842
-     - single writes up to 0.004 off the sign-off deck of the same traffic
+     - single writes up to 0.004 off the sign-off deck of the same writes
    * - default charge tolerance, 345 ns traffic
      - 5,286
      - 0.6755
@@ -916,7 +916,7 @@ setting of trapezoidal integration and a charge tolerance of 1e-16, on the
 
 None of them holds the ratio within 0.001 at fewer points, so the sign-off
 setting is kept. The settings were not the only source of spread: the same
-300 ns traffic in the scratch deck and in the sign-off deck, whose elements
+writes in the scratch deck and in the sign-off deck, whose elements
 are named and ordered otherwise, gave single writes up to 0.004 apart (the
 write after the reads on column 1, 0.6805 against 0.6843), while the worst
 write moved by 0.0002. The worst write is a steady one at every corner
