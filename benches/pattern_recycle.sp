@@ -1,6 +1,8 @@
 eupcram pattern, recycling writes at 50 MHz
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/pattern_probes.inc
+* looser relative tolerance for run time (design notes, run time of a pattern run)
+.options reltol=2e-3
 .include $ROOT/benches/stimulus/pattern_recycle.inc
 .control
 set num_threads=1

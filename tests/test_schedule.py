@@ -85,3 +85,28 @@ def test_every_macro_bench_ends_before_the_first_refresh():
     first_refresh = schedule.RESET_RELEASE + schedule.REFRESH_PERIODS * schedule.PERIOD
     for name, make in schedule.BENCHES.items():
         assert schedule.stop_time(make()) < first_refresh, name
+
+
+def transients():
+    return {name: text.splitlines()[-1].split() for name, text in schedule.stimulus_files().items()}
+
+
+def test_pattern_runs_stop_after_their_last_capture():
+    import pattern
+
+    for name in schedule.PATTERN_RUNS:
+        ops = schedule.BENCHES[name]()
+        last = schedule.timeline(ops)[-1]
+        stop = float(transients()[f"{name}.inc"][2].rstrip("n")) * 1e-9
+        assert last.op.kind == "read"
+        assert stop == pytest.approx(last.end)
+        assert last.edge + schedule.PERIOD + pattern.CAPTURE_DELAY < stop
+
+
+def test_only_the_pattern_runs_widen_the_step_bound():
+    for name, tran in transients().items():
+        assert tran[0] == ".tran" and tran[1] == "0.1n", name
+        if name[:-len(".inc")] in schedule.PATTERN_RUNS:
+            assert tran[3:] == ["0", "0.5n"], name
+        else:
+            assert len(tran) == 3, name
