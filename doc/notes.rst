@@ -847,3 +847,183 @@ second lane 40, of which the sequencer's three refresh runs, two at once, took
 refresh bench at ss takes about 27 minutes alone, and starting all three
 refresh runs at once would leave about 26 % free by the memory rule of
 ``tools/signoff_jobs.py`` with no margin, so it was not tried.
+
+Run time of a pattern run
+-------------------------
+
+In the last clean CI run the pattern benches took 23.7 (fast) and 31.3
+(recycling) core-minutes over their five corners. Their time points are spread
+evenly, about 70 accepted points in every 5 ns period whether the macro is idle
+or not: the 0.1 ns step bound sets about 50 of them, and each corner of the
+clock's pwl source is a breakpoint, after which ngspice restarts with a short
+step. A point took about five Newton iterations, and the device load was
+72 % of the analysis time.
+
+Settings were compared on the fast deck cut at 100 ns (the run.sp of
+``signoff sim signoff/eupcram.toml pattern_fast --corner tt``, run by ngspice
+in a scratch folder with the sign-off's .spiceinit and ``rusage all``;
+schematic array, extracted slice, routed sequencer):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Accepted
+     - Rejected
+     - Iterations
+   * - as signed off (trapezoidal, 0.1 ns bound, reltol 1e-3)
+     - 1525
+     - 194
+     - 8796
+   * - 0.2 ns bound
+     - 1286
+     - 236
+     - 8365
+   * - 0.5 ns bound
+     - 1237
+     - 244
+     - 8516
+   * - 0.5 ns bound, trtol 12
+     - 1002
+     - 150
+     - 6967
+   * - abstol 1e-10, vntol 1e-5
+     - 1528
+     - 197
+     - 8847
+   * - reltol 2e-3
+     - 1367
+     - 71
+     - 7674
+   * - reltol 2e-3, 0.2 ns bound
+     - 1028
+     - 105
+     - 6779
+   * - reltol 2e-3, 0.5 ns bound (kept)
+     - 941
+     - 115
+     - 6341
+   * - and itl4 25
+     - 941
+     - 115
+     - 6341
+   * - and trtol 12
+     - 833
+     - 95
+     - 6523
+   * - and xmu 0.4
+     - 955
+     - 155
+     - 7504
+   * - and minbreak 0.15 ns
+     - 483
+     - 86
+     - 9498
+   * - reltol 3e-3, 0.5 ns bound
+     - 872
+     - 101
+     - 6418
+   * - gear
+     - 1994
+     - 451
+     - 12171
+
+A longer step needs more iterations, so the bound alone saves little, and
+merging the two breakpoints of each clock edge (minbreak) halves the points
+but costs more iterations than it saves. The run with itl4 at 25 is identical,
+so no point is rejected for want of convergence. A relative tolerance of 3e-3
+takes as many iterations as 2e-3 and puts spikes of up to 1.4 mV on idle word
+lines.
+
+The pattern decks now set ``reltol=2e-3``, their stimulus bounds the step at
+0.5 ns, and each run stops where its last read ends (195 ns and 275 ns instead
+of 205 ns and 285 ns), 4 ns after the capture flops are sampled. The stimulus of
+every other bench is unchanged. Over the whole runs at tt the iterations
+fell from 19,468 to 13,467 (fast) and from 25,708 to 18,253 (recycling). The
+table gives the full runs (``signoff sim signoff/eupcram.toml BENCH --corner
+CORNER`` for the new deck, and the old deck with the same corner header in a
+scratch folder, with the schematic array, the extracted slice and the routed
+sequencer) and the CPU seconds of ngspice. Each old and new pair was started
+together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - Errors
+     - Highest unselected word line, old and new
+     - CPU, old and new
+   * - tt
+     - fast
+     - 0, 0
+     - 2.487, 2.626 mV
+     - 264, 175
+   * - tt
+     - recycling
+     - 0, 0
+     - 2.487, 2.433 mV
+     - 308, 218
+   * - ss
+     - fast
+     - 0, 0
+     - 1.492, 1.533 mV
+     - 240, 211 (wall)
+   * - ss
+     - recycling
+     - 0, 0
+     - 1.593, 1.422 mV
+     - 338, 261
+   * - ff
+     - fast
+     - 0, 0
+     - 3.998, 4.099 mV
+     - 247, 172 (wall)
+   * - ff
+     - recycling
+     - 0, 0
+     - 3.661, 3.210 mV
+     - 318, 232 (wall)
+   * - sf
+     - fast
+     - 0, 0
+     - 1.292, 1.353 mV
+     - 358, 354
+   * - sf
+     - recycling
+     - 0, 0
+     - 1.426, 1.438 mV
+     - 442, 438
+   * - fs
+     - fast
+     - 0, 0
+     - 3.450, 3.297 mV
+     - 218, 154
+   * - fs
+     - recycling
+     - 0, 0
+     - 3.177, 2.727 mV
+     - 287, 210
+
+The old runs at ff were not started beside their pair. Where ngspice's CPU
+time was not recorded, the wall time of the run folder is given, which
+includes about 15 s of set-up. The old figures at ff agree with the last clean
+CI run (4.0 mV and 3.7 mV). Over the ten runs the CPU time falls by about a
+fifth, from 50 to 40 minutes, short of the third that a CI run on two cores
+needs. At tt, ss and fs the runs take 23 to 34 % less, and at sf, the longest
+corner, the same time as before. The sf runs were not profiled.
+
+The errors are unchanged, and the highest unselected word line moves by up to
+0.45 mV (recycling writes at fs and ff), beyond the 0.1 mV to which the
+datasheet gives it. The figure is the sampled top of a pulse about 0.3 ns
+wide that couples onto every unselected line at a few clock edges in each run,
+2.3 to 2.5 mV at tt, so it depends on where the time points fall. A run with
+a 20 ps bound (fast deck to 106 ns at tt, scratch folder as above) puts the
+pulse near 103.5 ns at 2.483 mV, where the old deck samples 2.417 mV and the
+new one 2.626 mV, and puts the pulses near 73.5 ns and 93.5 ns at 2.374 mV and
+2.336 mV, where the new deck samples 2.382 mV and 2.292 mV. Either deck
+therefore carries an error of about 0.15 mV on the pulse at tt, against the
+0.3 V that the design review wants. The pattern runs end long before the
+sequencer's first refresh and do not look at its divider, which miscounted
+with a 0.5 ns bound in the refresh bench. The ``ctrl_refresh`` bench keeps its
+0.2 ns bound.
