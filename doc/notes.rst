@@ -847,3 +847,124 @@ second lane 40, of which the sequencer's three refresh runs, two at once, took
 refresh bench at ss takes about 27 minutes alone, and starting all three
 refresh runs at once would leave about 26 % free by the memory rule of
 ``tools/signoff_jobs.py`` with no margin, so it was not tried.
+
+Run time of the refresh bench
+-----------------------------
+
+The refresh bench spends nearly all of its time in the idle, and every idle
+period takes the same steps. In the first 300 ns of the deck at tt a 5 ns
+period took about 67 accepted and 14 rejected time points at 4.8 Newton
+iterations each. Each ramp of the clock source is a pair of breakpoints, and
+after a breakpoint the simulator cuts the step to a tenth of the shorter of
+the step before it and the gap to the next breakpoint, so every clock edge
+starts with about eight steps of 5 to 40 ps. The truncation error then holds
+the step between 20 and 90 ps for about a nanosecond while the clock tree and
+the divider switch, and about 14 steps a period sit at the 0.2 ns bound. The
+rejections are truncation rejections (``itl4=30`` left every count as it
+was).
+
+Two changes leave the steps as they were and are kept. The KLU solver
+(``klu`` in the ``[spice]`` options of ``signoff/sequencer.toml``) gave the
+same points, iterations and figures in 86.0 s of analysis against 115.7 s for
+the default solver, the two runs started together. The thirteen inputs that
+stay low for the whole run now share one kit buffer instead of one each. The
+idle buffers had cost 12 % of the run (Newton load 54.5 s against 62.3 s) and
+the idle current over 60 to 295 ns moved from 80.503 uA to 80.504 uA. These
+figures are from the deck that ``signoff sim`` writes at tt, cut to 300 ns and
+run with ``ngspice -b`` and ``rusage all``, the runs compared started together.
+
+Whole runs with both changes (``signoff sim signoff/sequencer.toml
+ctrl_refresh --corner tt,ss,ff``, routed sequencer on transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Refresh periods
+     - Idle vddl current
+     - Before
+   * - tt
+     - 0
+     - 515
+     - 80.598 uA
+     - 0, 515, 80.598 uA
+   * - ss
+     - 0
+     - 515
+     - 68.139 uA
+     - 0, 515, 68.1 uA
+   * - ff
+     - 0
+     - 515
+     - 105.24 uA
+     - 0, 515, 105.2 uA
+   * - sf
+     - 0
+     - 515
+     - 70.359 uA
+     - 0, 515, 70.4 uA
+   * - fs
+     - 0
+     - 515
+     - 74.289 uA
+     - 0, 515, 74.3 uA
+
+The tt figures before are from the unchanged bench on the same machine, those
+at ss and ff from the last clean CI run, and those at sf and fs from the runs
+of the refresh at the skewed corners. The sf and fs runs used a copy of the
+configuration with those two corners in place of the sign-off ones. A whole run at tt
+took 694 s of analysis with both changes against 1038 s for the unchanged
+bench, the two started together beside other runs on the shared machine
+(35,531 and 35,532 accepted points). The sequencer's divider held the count of
+clock edges since reset release, modulo 512, at the end of each of the 521
+periods of the changed tt run.
+
+The settings below were tried on the 300 ns deck and moved the idle current
+(80.50 uA with the bench's settings):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Accepted points
+     - Idle current
+   * - bench (gear, 0.2 ns bound)
+     - 4074
+     - 80.50 uA
+   * - trapezoidal rule
+     - 3287
+     - 82.78 uA
+   * - trapezoidal rule, 0.5 ns bound
+     - 2890
+     - 82.69 uA
+   * - trtol=12
+     - 3547
+     - 80.55 uA
+   * - trtol=20
+     - 3236
+     - 80.99 uA
+   * - trtol=30
+     - 2880
+     - 81.29 uA
+   * - reltol=1.5e-3
+     - 3633
+     - 80.95 uA
+   * - reltol=2e-3
+     - 3357
+     - 80.31 uA
+   * - clock source without breakpoints, trapezoidal rule
+     - 1735
+     - 86.80 uA
+
+Whole runs with trtol=12 gave 80.573 uA at tt, 68.303 uA at ss and
+107.03 uA at ff, so it was dropped. A clock source with smooth edges and no
+breakpoints (a tanh of the same 80 ps) let the simulator step 200 ps across
+every clock edge, because the truncation test hardly sees the small charges of
+the buffers' nodes. With trtol=3 it needed more points than the pulse
+source. A Gear order of 3 changed nothing, and abstol=1e-10 with vntol=1e-5
+saved 2.5 % of the iterations. Runs with reltol=1e-4 and chgtol=1e-16 took
+nine times the points and gave 80.23 uA (Gear) and 80.30 uA (trapezoidal rule),
+so the bench's idle current reads about 0.25 uA high at tt. It moves by up to
+2 uA when the steps change, which is why no tolerance, bound or source was
+changed.
