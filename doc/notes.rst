@@ -916,9 +916,10 @@ of the refresh at the skewed corners. The sf and fs runs used a copy of the
 configuration with those two corners in place of the sign-off ones. A whole run at tt
 took 694 s of analysis with both changes against 1038 s for the unchanged
 bench, the two started together beside other runs on the shared machine
-(35,531 and 35,532 accepted points). The sequencer's divider held the count of
-clock edges since reset release, modulo 512, at the end of each of the 521
-periods of the changed tt run.
+(35,531 and 35,532 accepted points). Copies of the five changed decks that also saved the divider's nine
+stages showed the divider holding the number of clock edges since reset
+release, modulo 512, at the end of every one of the 521 periods at every
+corner, so the shared buffer and the solver leave the count as it was.
 
 The settings below were tried on the 300 ns deck and moved the idle current
 (80.50 uA with the bench's settings):
