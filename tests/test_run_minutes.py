@@ -80,3 +80,33 @@ def test_table_largest_first(tmp_path):
     rows = [line for line in result.stdout.splitlines() if line.startswith("| eupcram")]
     assert rows == ["| eupcram: charge | 1 | 10.0 |", "| eupcram: read | 1 | 1.0 |"]
     assert result.stdout.splitlines()[-1] == "| total | 2 | 11.0 |"
+
+
+def test_command_bench_from_its_command_line_to_its_log(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    for name, stamp in (("command.log.cmd", 100), ("command.log", 220)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (stamp, stamp))
+    assert run_minutes.minutes_by_bench(tmp_path) == {"model": (1, pytest.approx(2.0))}
+
+
+def test_unfinished_command_fails(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("x\n")
+    with pytest.raises(ValueError):
+        run_minutes.minutes_by_bench(tmp_path)
+
+
+def test_fault_counts_its_build_and_reruns_once(tmp_path):
+    fault = tmp_path / "faults" / "half"
+    make_run(fault, 0, 600, deck="run.log.cmd")
+    for name, stamp in (("patch.log.cmd", 0), ("build.log.cmd", 0), ("build.log", 90)):
+        (fault / name).write_text("x\n")
+        os.utime(fault / name, (stamp, stamp))
+    make_run(fault / "run" / "spec" / "snm" / "tt", 100, 160)
+    make_run(fault / "run" / "spec" / "snm" / "ss", 100, 220)
+    table = run_minutes.minutes_by_bench(tmp_path)
+    assert table == {os.path.join("faults", "half", "build"): (1, pytest.approx(1.5)),
+                     os.path.join("faults", "half", "run", "snm"): (2, pytest.approx(3.0))}

@@ -1,9 +1,11 @@
 """CPU time of a signoff run by bench, from its run folders.
 
-Each ngspice or command run is single-threaded, so its wall time is its core time:
-from its deck or command line (run.sp, run.log.cmd), written first, to its log
-(run.log), written last. Runs are grouped by the bench folder under spec/, with
-the faults' reruns under their own names.
+Each ngspice run is single-threaded, so its wall time is its core time: from its
+deck or command line (run.sp, run.log.cmd), written first, to its log (run.log),
+written last. A command bench runs from command.log.cmd to command.log. A planted
+fault's folder holds its build (build.log.cmd to build.log) and the reruns below
+it; its own run.log spans those reruns and is not counted again. Runs are grouped
+by the bench folder under spec/, with the faults' reruns under their own names.
 """
 
 import os
@@ -11,6 +13,10 @@ import sys
 from collections import defaultdict
 
 STARTS = ("run.sp", "run.log.cmd")
+# (first file, last file) of the other kinds of run
+COMMAND = ("command.log.cmd", "command.log")
+BUILD = ("build.log.cmd", "build.log")
+FAULT = "patch.log.cmd"
 
 
 def bench_of(relative):
@@ -26,14 +32,26 @@ def bench_of(relative):
     return os.sep.join(parts[:index] + [parts[index + 1]])
 
 
-def run_seconds(folder, names):
-    starts = [os.path.getmtime(os.path.join(folder, name)) for name in STARTS if name in names]
-    if "run.log" not in names:
-        raise ValueError(f"{folder}: a run with no run.log did not finish")
-    seconds = os.path.getmtime(os.path.join(folder, "run.log")) - min(starts)
+def span_seconds(folder, names, starts, end):
+    first = [os.path.getmtime(os.path.join(folder, name)) for name in starts if name in names]
+    if end not in names:
+        raise ValueError(f"{folder}: a run with no {end} did not finish")
+    seconds = os.path.getmtime(os.path.join(folder, end)) - min(first)
     if seconds < 0:
-        raise ValueError(f"{folder}: run.log is older than the run's deck")
+        raise ValueError(f"{folder}: {end} is older than the run's start")
     return seconds
+
+
+def runs_in(folder, names):
+    """(label suffix, seconds) of each run whose files lie in one folder."""
+    if FAULT in names:
+        return [("build", span_seconds(folder, names, BUILD[:1], BUILD[1]))] if BUILD[0] in names else []
+    runs = []
+    if any(name in names for name in STARTS):
+        runs.append(("", span_seconds(folder, names, STARTS, "run.log")))
+    if COMMAND[0] in names:
+        runs.append(("", span_seconds(folder, names, COMMAND[:1], COMMAND[1])))
+    return runs
 
 
 def minutes_by_bench(root):
@@ -42,11 +60,12 @@ def minutes_by_bench(root):
         raise ValueError(f"{root} is not a folder")
     table = defaultdict(lambda: [0, 0.0])
     for folder, _, names in os.walk(root):
-        if not any(name in names for name in STARTS):
-            continue
-        bench = bench_of(os.path.relpath(folder, root))
-        table[bench][0] += 1
-        table[bench][1] += run_seconds(folder, names) / 60
+        for suffix, seconds in runs_in(folder, names):
+            bench = bench_of(os.path.relpath(folder, root))
+            if suffix:
+                bench = os.path.join(os.path.relpath(folder, root), suffix)
+            table[bench][0] += 1
+            table[bench][1] += seconds / 60
     if not table:
         raise ValueError(f"{root} holds no run folder")
     return {bench: (runs, minutes) for bench, (runs, minutes) in table.items()}

@@ -23,13 +23,12 @@ SIDE_RUN_KB = 0.85 * GIB_KB
 BASE_KB = 0.8 * GIB_KB
 
 # CPU time of each configuration's whole signoff run and its longest single run,
-# in minutes, from the run folders of single bench runs beside other runs (design
-# notes, run time of the charge bench, of a pattern run and of the refresh bench)
-MACRO = {"minutes": 120.0, "longest": 11.0}
+# in minutes, from the run folders of the clean CI run on eight cores (README, CI)
+MACRO = {"minutes": 116.0, "longest": 11.2}
 SIDE = [
-    {"config": "sequencer", "minutes": 32.0, "longest": 11.0},
-    {"config": "bitcell", "minutes": 0.5, "longest": 0.1},
-    {"config": "bitslice", "minutes": 8.0, "longest": 1.6},
+    {"config": "sequencer", "minutes": 30.9, "longest": 10.8},
+    {"config": "bitcell", "minutes": 0.1, "longest": 0.1},
+    {"config": "bitslice", "minutes": 5.7, "longest": 1.5},
 ]
 
 
