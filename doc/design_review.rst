@@ -474,3 +474,37 @@ that made the routed sequencer the signed-off netlist.
      - The logs are removed, and the netlist comes from the flow's own
        write_cdl and SPEF through ``flow/routed_netlist.py``.
      - tree, ``make all``
+
+Review of the third landing
+---------------------------
+
+The landed macro was read as netlists and waveforms from a clean CI run. Of
+its findings, the one on CI time is entered here with the runs that cover it.
+The others (43 to 49) concern the energy of each operation and the read path,
+and are entered with the work that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - The sign-off's simulations took about 184 core-minutes, and on two
+       cores the lanes each had one core, so the macro's lane alone (about
+       134 core-minutes) would have exceeded CI's 120 minutes.
+     - high (delivery)
+     - CI plans its runs from the cores in its CPU affinity and from the
+       memory, and takes every configuration in turn on every core where a
+       second lane would idle. The charge bench sets its cells during reset
+       instead of with four fast writes, the pattern benches run with a
+       relative tolerance of 2e-3, a 0.5 ns step bound and no tail after
+       the last read, and the refresh bench runs on KLU with one buffer for
+       its static inputs. No row, corner, sample or fault left CI. The
+       simulations took 152 core-minutes on 8 cores, and TWO_CORE_MINUTES on
+       2 cores, still above the budget of 100 (pending ``ci_core_minutes``).
+     - clean CI runs of 2bd9bf8 on 8 cores (26 minutes) and TWO_CORE_RUN;
+       core-minutes table in the README

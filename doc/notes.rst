@@ -1281,3 +1281,32 @@ nine times the points and gave 80.23 uA (Gear) and 80.30 uA (trapezoidal rule),
 so the bench's idle current reads about 0.25 uA high at tt. It moves by up to
 2 uA when the steps change, which is why no tolerance, bound or source was
 changed.
+
+CI on two cores
+---------------
+
+CI gave each of its two lanes at least one core and the macro's lane as many
+runs as the memory allowed, whatever the number of cores. On a machine of two
+cores the macro's lane would have run its runs one at a time, about 134
+core-minutes in the clean CI run of f8c423a, against CI's limit of 120
+minutes. ``tools/signoff_jobs.py`` now counts the cores in its CPU affinity
+(``os.cpu_count()`` ignores ``taskset``) and estimates each configuration's
+wall time from its recorded core-minutes and its longest run. It chooses two
+lanes where they finish first and one lane, every configuration in turn on
+every core, where a second lane would idle. On 8 cores it keeps two lanes with
+five macro runs and two small runs at once, and on 2 cores it runs
+``signoff/eupcram.toml`` with two runs at once, then the small configurations.
+
+The three longest benches were shortened without dropping a row, a corner, a
+sample or a fault (the entries above). In the clean CI run of 2bd9bf8 on 8
+cores the simulations took 152.3 core-minutes (charge 51.4, ctrl_refresh 30.9,
+pattern_recycle 22.0, pattern_fast 16.9), against about 194 with the model,
+the flow and the faults in the run of f8c423a, and CI took 26 minutes with
+30.3 % of the memory free at its peak. Each figure of the core-minutes table is
+the wall time of a single-threaded run beside six others, which share the
+memory bandwidth, so the same runs take less on a machine with fewer runs at
+once: TWO_CORE_NOTE
+The budget of 100 core-minutes is not met. What remains is bounded by
+the charge tolerance that the charge figures need, by the 0.2 ns step bound
+that the refresh divider needs, and by the idle current of the refresh bench,
+which moves by up to 2 uA with the steps.

@@ -44,13 +44,17 @@ Reads run at 100 MHz in either mode.
 The datasheet (`doc/datasheet.rst`) is the reference for users of the macro:
 pins, slot timing, operating conditions, the electrical table with every row
 of the specification and of the project, the current of each block, and the
-main curves. Its figures and the table below are from one clean CI run of
-commit f8c423a on a fresh clone with an empty HOME (40 minutes on 8
-cores, 30.0 % of the memory free at its peak), which ended SIGNOFF PASS on
-`signoff/eupcram.toml` (25 of 25 rows, 3 of 3 planted faults caught) and on
-`signoff/sequencer.toml`, and SIGNOFF OPEN on `signoff/bitslice.toml` and
-`signoff/bitcell.toml`, whose rows wait for the drawn array (see the pending
-list).
+main curves. Its figures are from the clean CI run of commit f8c423a. The
+table below is from the clean CI run of commit 2bd9bf8 on a fresh clone with an
+empty HOME (26 minutes on 8 cores, 30.3 % of the memory free at its peak),
+which ended SIGNOFF PASS on `signoff/eupcram.toml` (25 of 25 rows, 3 of 3
+planted faults caught) and on `signoff/sequencer.toml`, and SIGNOFF OPEN on
+`signoff/bitslice.toml` and `signoff/bitcell.toml`, whose rows wait for the
+drawn array (see the pending list). Between the two runs the charge, pattern
+and refresh benches were shortened (design notes, run time of the charge
+bench, of a pattern run and of the refresh bench), and of the figures in the
+table only the charge ratio at tt moved in its printed digits (0.684 against
+0.685).
 
 The drawn bit slice is simulated as its extraction in every macro bench. The
 array, decoders and sense timer are schematics, and the sequencer is the
@@ -58,20 +62,12 @@ routed netlist of the stock OpenROAD flow, with the kit's transistor netlists
 of its cells, its clock buffer and the wire capacitance of each net
 (`make routed`).
 
-CI runs two lanes at once. The macro's configuration takes as many runs at
-once as leave a quarter of the memory free beside the second lane (five on
-the 24 GB machine, `tools/signoff_jobs.py`), because a macro run holds about
-3 GB; the second lane runs the sequencer alone (two runs at once, under 1 GB
-each), then the drawn bit cell and bit slice. In the run above the macro lane
-took 34 minutes and the second lane 40, of which the sequencer took 37: its
-refresh runs at tt and ss start together, and ff follows tt. CI prints the lowest free memory.
-
 | Row | Limit | Result | Source | Corner | Bench |
 | --- | --- | --- | --- | --- | --- |
 | pattern, fast writes at 100 MHz | 0 errors | 0 errors | extracted slice | every corner | pattern_fast |
 | pattern, recycling writes at 50 MHz | 0 errors | 0 errors | extracted slice | every corner | pattern_recycle |
 | reads through the bit slice under mismatch | 0 errors | 0 errors in 30 samples | extracted slice | tt | sense |
-| bit-line charge, recycling over fast write, typical | 0.7 | 0.685 | extracted slice | tt | charge |
+| bit-line charge, recycling over fast write, typical | 0.7 | 0.684 | extracted slice | tt | charge |
 | bit-line charge, recycling over fast write, every corner | 0.8 | 0.699 | extracted slice | worst at ff | charge |
 | total write charge, pump drive included (stretch) | 0.85 | **1.134, not met** | extracted slice | tt | charge |
 | read access, clock pin to dout | 3 ns | 2.387 ns | extracted slice | ss, 1.62 V, 125 C | read |
@@ -228,12 +224,50 @@ On a fresh machine two commands do all the set-up:
 | `make demo` | installs what is missing, builds the cells and the sequencer, then runs the pattern in both modes and the charge bench at the typical corner and prints their figures |
 | `make test` | installs what is missing, builds everything from source and runs the project's own tests |
 
+### CI
+
 CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in
-`signoff/` in two lanes at once: the macro's (`eupcram.toml`) in one, and in
-the other the sequencer alone (`sequencer.toml`, the refresh rows, the longest
-runs of sign-off but under 1 GB each), the drawn bit cell and the drawn bit
-slice. It prints both lanes' verdicts, the lowest free memory of the run,
-`signoff/pending` and its own minutes.
+`signoff/`, and prints each verdict, the lowest free memory of the run, the
+core-minutes of every bench (`tools/run_minutes.py`), `signoff/pending` and its
+own minutes. `tools/signoff_jobs.py` plans the runs from the cores that CI may
+use (its CPU affinity, so `taskset -c 0,1 bash .ci/run` plans for two) and from
+the memory, because a macro run holds about 3 GB and a quarter of the memory
+must stay free. It estimates each configuration's time from its recorded
+core-minutes and longest run, and chooses between two lanes (the macro's
+configuration in one, the sequencer alone, the drawn bit cell and the drawn bit
+slice in turn in the other) and one lane that takes every configuration in turn
+on every core. On the 24 GB machine it gives two lanes with five macro runs and
+two small runs at once on 8 cores, and one lane with two runs at once on 2
+cores.
+
+| Run (fresh clone, empty HOME, nothing else running) | Wall time | Memory used at peak | Free at peak | Sign-off core-minutes |
+| --- | --- | --- | --- | --- |
+| commit 2bd9bf8, 8 cores | 26 minutes | 16.40 of 23.54 GB | 30.3 % | 152.3 |
+| TWO_CORE_ROW |
+
+Core-minutes of each bench in the 8-core run (wall time of each single-threaded
+run, from its run folder; five macro runs and two sequencer runs at once, so
+each run shares the memory bandwidth with six others):
+
+| Bench | Configuration | Runs | Core-minutes |
+| --- | --- | --- | --- |
+| charge | eupcram | 5 | 51.4 |
+| ctrl_refresh | sequencer | 3 | 30.9 |
+| pattern_recycle | eupcram | 5 | 22.0 |
+| pattern_fast | eupcram | 5 | 16.9 |
+| model | eupcram | 5 | 6.1 |
+| slice | bitslice | 5 | 5.6 |
+| current | eupcram | 1 | 5.3 |
+| read | eupcram | 3 | 4.7 |
+| sense | eupcram | 30 | 2.9 |
+| standby | eupcram | 1 | 2.2 |
+| planted faults (builds and reruns) | eupcram, bitslice | 10 | 1.3 |
+| flow (OpenROAD on every core, wall time) | eupcram | 1 | 1.2 |
+| snm, pump_idle, write_trip, sequencer | eupcram, bitcell | 167 | 2.0 |
+| total | | 241 | 152.3 |
+
+The sign-off's simulations are above the project's budget of 100
+core-minutes (pending `ci_core_minutes`).
 
 Before a release, four runs at tt write every word and read it back, with the
 low address nibble, the high one and their complements as data, so that a word
