@@ -49,10 +49,11 @@ def test_run_outside_spec_keeps_its_path(tmp_path):
     assert run_minutes.minutes_by_bench(tmp_path) == {os.path.join("faults", "crossed"): (1, pytest.approx(0.5))}
 
 
-def test_unfinished_run_fails(tmp_path):
+@pytest.mark.parametrize("start", ["run.sp", "run.log.cmd", "command.log.cmd"])
+def test_unfinished_run_fails(tmp_path, start):
     folder = tmp_path / "spec" / "charge" / "tt"
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("* deck\n")
+    (folder / start).write_text("* deck\n")
     with pytest.raises(ValueError):
         run_minutes.minutes_by_bench(tmp_path)
 
@@ -89,14 +90,6 @@ def test_command_bench_from_its_command_line_to_its_log(tmp_path):
         (folder / name).write_text("x\n")
         os.utime(folder / name, (stamp, stamp))
     assert run_minutes.minutes_by_bench(tmp_path) == {"model": (1, pytest.approx(2.0))}
-
-
-def test_unfinished_command_fails(tmp_path):
-    folder = tmp_path / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "command.log.cmd").write_text("x\n")
-    with pytest.raises(ValueError):
-        run_minutes.minutes_by_bench(tmp_path)
 
 
 def test_fault_counts_its_build_and_reruns_once(tmp_path):
