@@ -504,7 +504,9 @@ and are entered with the work that covers them.
        relative tolerance of 2e-3, a 0.5 ns step bound and no tail after
        the last read, and the refresh bench runs on KLU with one buffer for
        its static inputs. No row, corner, sample or fault left CI. The
-       simulations took 152 core-minutes on 8 cores, and TWO_CORE_MINUTES on
-       2 cores, still above the budget of 100 (pending ``ci_core_minutes``).
-     - clean CI runs of 2bd9bf8 on 8 cores (26 minutes) and TWO_CORE_RUN;
+       simulations took 152 core-minutes on 8 cores and 164 on 2 cores, still
+       above the budget of 100, and CI took 92 minutes on 2 cores against the
+       project's 75 and CI's limit of 120 (pending ``ci_core_minutes``).
+     - clean CI runs of 2bd9bf8 on 8 cores (26 minutes) and of 0b1bb4d
+       under ``taskset -c 0,1`` (92 minutes);
        core-minutes table in the README

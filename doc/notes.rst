@@ -1302,11 +1302,15 @@ sample or a fault (the entries above). In the clean CI run of 2bd9bf8 on 8
 cores the simulations took 152.3 core-minutes (charge 51.4, ctrl_refresh 30.9,
 pattern_recycle 22.0, pattern_fast 16.9), against about 194 with the model,
 the flow and the faults in the run of f8c423a, and CI took 26 minutes with
-30.3 % of the memory free at its peak. Each figure of the core-minutes table is
-the wall time of a single-threaded run beside six others, which share the
-memory bandwidth, so the same runs take less on a machine with fewer runs at
-once: TWO_CORE_NOTE
-The budget of 100 core-minutes is not met. What remains is bounded by
+30.3 % of the memory free at its peak. Under ``taskset -c 0,1`` the clean CI
+run of 0b1bb4d took 92 minutes with 73.4 % of the memory free: 5 for
+``make test``, 57 for the macro's configuration with two runs at once and 30
+for the small ones, whose third refresh run ran alone on one core. Its
+simulations took 164.2 core-minutes, more than beside six other runs on 8
+cores (ctrl_refresh 40.5 against 30.9, charge 49.5 against 51.4), so fewer
+runs at once did not make each run faster. The 2-core run is within CI's
+120 minutes, but not within the project's 75, and the budget of 100
+core-minutes is not met. What remains is bounded by
 the charge tolerance that the charge figures need, by the 0.2 ns step bound
 that the refresh divider needs, and by the idle current of the refresh bench,
 which moves by up to 2 uA with the steps.

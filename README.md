@@ -243,7 +243,7 @@ cores.
 | Run (fresh clone, empty HOME, nothing else running) | Wall time | Memory used at peak | Free at peak | Sign-off core-minutes |
 | --- | --- | --- | --- | --- |
 | commit 2bd9bf8, 8 cores | 26 minutes | 16.40 of 23.54 GB | 30.3 % | 152.3 |
-| TWO_CORE_ROW |
+| commit 0b1bb4d, 2 cores (`taskset -c 0,1`) | 92 minutes | 6.27 of 23.54 GB | 73.4 % | 164.2 |
 
 Core-minutes of each bench in the 8-core run (wall time of each single-threaded
 run, from its run folder; five macro runs and two sequencer runs at once, so
@@ -266,8 +266,13 @@ each run shares the memory bandwidth with six others):
 | snm, pump_idle, write_trip, sequencer | eupcram, bitcell | 167 | 2.0 |
 | total | | 241 | 152.3 |
 
-The sign-off's simulations are above the project's budget of 100
-core-minutes (pending `ci_core_minutes`).
+On 2 cores `make test` took 5 minutes, `signoff/eupcram.toml` 57 with two runs
+at once, and the small configurations 30, of which the three refresh runs
+took 26 (two at once, then the third alone). The same runs took more CPU time
+there than beside six others on 8 cores (ctrl_refresh 40.5 against 30.9
+core-minutes, charge 49.5 against 51.4). Both runs are above the project's
+budgets of 100 core-minutes and of 75 minutes on 2 cores, and the 2-core run
+is within CI's limit of 120 minutes (pending `ci_core_minutes`).
 
 Before a release, four runs at tt write every word and read it back, with the
 low address nibble, the high one and their complements as data, so that a word
