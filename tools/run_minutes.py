@@ -60,10 +60,9 @@ def minutes_by_bench(root):
         raise ValueError(f"{root} is not a folder")
     table = defaultdict(lambda: [0, 0.0])
     for folder, _, names in os.walk(root):
+        relative = os.path.relpath(folder, root)
         for suffix, seconds in runs_in(folder, names):
-            bench = bench_of(os.path.relpath(folder, root))
-            if suffix:
-                bench = os.path.join(os.path.relpath(folder, root), suffix)
+            bench = os.path.join(relative, suffix) if suffix else bench_of(relative)
             table[bench][0] += 1
             table[bench][1] += seconds / 60
     if not table:

@@ -84,9 +84,10 @@ def usable_cores():
 def main():
     with open("/proc/meminfo") as meminfo:
         total = memory_total(meminfo.read())
-    macro_jobs, side_jobs, lanes, minutes = plan(total, usable_cores())
+    cores = usable_cores()
+    macro_jobs, side_jobs, lanes, minutes = plan(total, cores)
     print(macro_jobs, side_jobs, lanes)
-    print(f"signoff_jobs: {usable_cores()} cores, {total / GIB_KB:.1f} GiB: {lanes} lane(s), "
+    print(f"signoff_jobs: {cores} cores, {total / GIB_KB:.1f} GiB: {lanes} lane(s), "
           f"{macro_jobs} macro and {side_jobs} small runs at once, about {minutes:.0f} minutes of sign-off",
           file=sys.stderr)
 
