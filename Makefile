@@ -11,7 +11,8 @@ CTRL_FLOW := build/ctrl/flow
 CTRL_RESULTS := $(CTRL_FLOW)/results/sky130hd/eupcram_ctrl/base
 FLOW_SOURCES := rtl/eupcram_ctrl.sv flow/run_flow.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT_LEAVES := precharge colmux senseamp writedriver pump
+LAYOUT_LEAVES := precharge colmux senseamp writedriver pump bitcell colprecharge wldriver
+LAYOUT_TOPS := bitslice column
 
 .PHONY: all setup cells routed layout stimulus metered test demo signoff sequencer crossings mismatch datasheet-sweep datasheet clean
 
@@ -32,17 +33,17 @@ $(ROUTED_NETLIST): $(FLOW_SOURCES) flow/routed_netlist.py
 	flow/run_flow.sh $(CTRL_FLOW)
 	$(PYTHON) flow/routed_netlist.py $(CTRL_RESULTS)/6_final.cdl $(CTRL_RESULTS)/6_final.spef $(HD_SPICE) $@
 
-layout: build/layout/bitslice.mag
+layout: build/layout/column.mag
 
 # the leaves share the generated device cells, so they are drawn in turn
-build/layout/bitslice.mag: layout/bitslice.tcl layout/common.tcl $(LAYOUT_LEAVES:%=layout/%.tcl)
+build/layout/column.mag: layout/common.tcl $(LAYOUT_LEAVES:%=layout/%.tcl) $(LAYOUT_TOPS:%=layout/%.tcl)
 	@mkdir -p build/layout
-	@for cell in $(LAYOUT_LEAVES) bitslice; do \
+	@for cell in $(LAYOUT_LEAVES) $(LAYOUT_TOPS); do \
 		echo "magic layout/$$cell.tcl"; \
 		$(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 \
 			|| { grep "^$$cell:" build/layout/$$cell.log >&2; exit 1; }; \
 	done
-	@grep "^bitslice:" build/layout/bitslice.log
+	@grep -h "^\(bitcell\|bitslice\|column\|wldriver\|colprecharge\):" $(patsubst %,build/layout/%.log,bitcell colprecharge wldriver $(LAYOUT_TOPS))
 
 setup:
 	bash tools/setup.sh

@@ -95,10 +95,10 @@ cwire_d3 d3 0 10f
 * every write flips its cell without the fast writes that would otherwise set them.
 vcellset cellset 0 pwl(0 1 6n 1 6.1n 0)
 .model cellset_switch sw vt=0.5 ron=1k roff=1e15
-sset_0 xcolumn_0.xcell0.qb 0 cellset 0 cellset_switch
-sset_1 xcolumn_1.xcell0.q 0 cellset 0 cellset_switch
-sset_2 xcolumn_2.xcell0.qb 0 cellset 0 cellset_switch
-sset_3 xcolumn_3.xcell0.q 0 cellset 0 cellset_switch
+sset_0 xcolumn_0.xcell0_qb 0 cellset 0 cellset_switch
+sset_1 xcolumn_1.xcell0_q 0 cellset 0 cellset_switch
+sset_2 xcolumn_2.xcell0_qb 0 cellset 0 cellset_switch
+sset_3 xcolumn_3.xcell0_q 0 cellset 0 cellset_switch
 
 .save v(share) v(recycle) v(clear) v(pre_n) v(wl0) v(wl1) v(wl2) v(wl3)
 .save v(xslice.dl) v(xslice.dlb) v(xslice.xpump.out) v(xslice.xpump.cap1) v(xslice.xpump.cap2)

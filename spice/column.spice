@@ -15,9 +15,6 @@ xcell12 bl br wl12 vdd vss bitcell
 xcell13 bl br wl13 vdd vss bitcell
 xcell14 bl br wl14 vdd vss bitcell
 xcell15 bl br wl15 vdd vss bitcell
-xprecharge bl br pre_n vpre precharge
+xprecharge bl br pre_n vpre colprecharge
 
-* wire load, estimated until layout
-cwire_bl bl vss 6f
-cwire_br br vss 6f
 .ends

@@ -121,7 +121,8 @@ def test_setting_writes_are_not_the_reference():
 def test_every_write_flips_the_cell_that_the_deck_sets():
     deck = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "charge.sp")
     with open(deck) as handle:
-        switches = re.findall(r"^sset_\d+ xcolumn_(\d)\.xcell(\d+)\.(qb?) 0 ", handle.read(), re.MULTILINE)
+        switches = re.findall(r"^sset_\d+ xcolumn_(\d)\.xcell(\d+)_(qb?) 0 ", handle.read(), re.MULTILINE)
+    assert switches, "no cell-setting switch on an extracted storage node"
     # a cell whose q is pulled low holds 0, one whose qb is pulled low holds 1
     memory = {int(row) * 4 + int(column): int(node == "qb") for column, row, node in switches}
     assert len(memory) == len(switches)
