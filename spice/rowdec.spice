@@ -184,6 +184,8 @@ cwire_p10_0 p10_n0 vss 10f
 cwire_p10_1 p10_n1 vss 10f
 cwire_p10_2 p10_n2 vss 10f
 cwire_p10_3 p10_n3 vss 10f
+* A word line crosses the four bits of the array, which is drawn one column at
+* a time, so the column's extraction holds only the strap inside each cell.
 cwire_wl0 wl0 vss 8f
 cwire_wl1 wl1 vss 8f
 cwire_wl2 wl2 vss 8f

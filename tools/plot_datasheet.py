@@ -175,28 +175,32 @@ def sheet(cell, width):
         framed(picture, f"{cell}_sheet.png", os.path.relpath(source, ROOT))
 
 
-def layout(gds):
+def layout(cell, turn, width, height):
     import klayout.db as db
     import klayout.lay as lay
 
+    gds = os.path.join(ROOT, "build", "layout", f"{cell}.gds")
     source = db.Layout()
     source.read(gds)
     top = source.top_cell()
-    turned = source.create_cell("bitslice_turned")
-    turned.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R90)))
+    if turn:
+        shown = source.create_cell(f"{cell}_turned")
+        shown.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R90)))
+    else:
+        shown = top
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.show_layout(source, False)
-    view.active_cellview().cell = turned
+    view.active_cellview().cell = shown
     view.load_layer_props(os.path.join(PDK_ROOT, "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
     with tempfile.TemporaryDirectory() as scratch:
-        picture = os.path.join(scratch, "bitslice.png")
-        view.save_image(picture, 1600, 330)
-        framed(picture, "bitslice_layout.png", f"{os.path.relpath(gds, ROOT)} of make layout")
+        picture = os.path.join(scratch, f"{cell}.png")
+        view.save_image(picture, width, height)
+        framed(picture, f"{cell}_layout.png", f"{os.path.relpath(gds, ROOT)} of make layout")
 
 
 def main(run, sweep):
@@ -207,7 +211,9 @@ def main(run, sweep):
     snm_butterfly(run)
     sheet("pump", 1100)
     sheet("bitcell", 800)
-    layout(os.path.join(ROOT, "build", "layout", "bitslice.gds"))
+    layout("bitslice", True, 1600, 330)
+    layout("column", True, 1600, 300)
+    layout("bitcell", False, 800, 280)
 
 
 if __name__ == "__main__":
