@@ -546,6 +546,44 @@ left, the capacitors are on the right.
 .. image:: datasheet/bitslice_layout.png
    :alt: bit slice layout
 
+The bit cell, the column precharge, the column and the word-line driver are
+drawn under the kit's logic rules, each with 0 DRC errors in both rule sets
+and an extraction that matches its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - bit cell
+     - 5.50 um by 1.84 um
+     - 10.12 um2
+   * - column precharge
+     - 5.50 um by 1.94 um
+     - 10.67 um2
+   * - column of sixteen cells with its precharge
+     - 5.50 um by 31.38 um
+     - 172.65 um2
+   * - word-line driver, at the row pitch
+     - 4.54 um by 1.84 um
+     - 8.35 um2
+   * - array of sixteen columns
+     - 88.0 um by 31.38 um
+     - 2761 um2
+
+The column's bit lines carry 10.2 fF of wiring each (extracted layout,
+capacitance only). The cells of a column are mirrored in pairs and share
+their supply rails, which a metal2 strap for each supply joins along the
+column. The word lines of a whole array, four in each row of cells, are not
+drawn, and their run across the four bits is an 8 fF estimate.
+
+.. image:: datasheet/bitcell_layout.png
+   :alt: bit cell layout
+
+.. image:: datasheet/column_layout.png
+   :alt: column layout, turned a quarter left with the precharge on the right
+
 Model
 -----
 

@@ -510,3 +510,84 @@ and are entered with the work that covers them.
      - clean CI runs of 2bd9bf8 on 8 cores (26 minutes) and of 0b1bb4d
        under ``taskset -c 0,1`` (92 minutes);
        core-minutes table in the README
+
+Review of the drawn array
+-------------------------
+
+The drawing of the bit cell, the column with its precharge and the word-line
+driver turned up the faults below, each found on the layout or its extraction
+before the sign-off runs. They are numbered apart from the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The four columns of a bit sit side by side and carry four different
+       word lines, so a cell whose word-line strap ran to both edges would
+       short the word lines of neighbouring columns.
+     - high
+     - The strap reaches the cell's left edge, where the driver meets it,
+       and stops 0.14 um short of the right edge. Metal3 and above stay free
+       over the cell for the word lines of a whole array, which is not drawn.
+     - bit cell DRC and LVS (``bitcell.toml``); a 2 by 3 test array of the
+       cell, outside CI, 0 DRC errors
+   * - A2
+     - The column precharge's nwell is on vpre and the cells' on vdd, 1.27 um
+       apart at least, so a cell with its nwell near its vss edge would not
+       fit over the precharge.
+     - medium
+     - The cell keeps its nwell 1.0 um above its vss edge, the precharge 0.3
+       um below its top edge, and both ends of the column are vss edges.
+     - column DRC (``bitslice.toml``)
+   * - A3
+     - The cells' supply rails run across one column only, so a column of
+       abutted cells has eight vdd rails and nine vss rails in separate pieces.
+     - high
+     - A metal2 strap for each supply joins the rails between the bit lines,
+       in the middle of the column, where it adds the least to the bit lines.
+     - column LVS (``bitslice.toml``); bit-line wiring in the design notes
+   * - A4
+     - The drawn bit lines carry 10.2 fF of wiring against the 6 fF estimate,
+       so the fast write grows and the charge ratio at tt rises.
+     - medium
+     - None needed: the ratio stays within the 0.7 row (0.689 at tt against
+       0.684), and the pump was not grown.
+     - charge and slice benches on the drawn column
+   * - A5
+     - At the 1.84 um row pitch the word-line driver's devices are folded into
+       0.42 um fingers, and the extracted driver is 9 to 14 % slower than its
+       schematic, which adds to the read access.
+     - low
+     - None needed: the read access at ss, 1.62 V, 125 C is 2.460 ns against
+       the 3 ns row.
+     - read bench on the drawn driver
+   * - A6
+     - The charge bench sets its cells through switches on their storage
+       nodes, which the drawn column's flat extraction names xcell0_q, not
+       xcell0.q, so with the old names the switches would hang on new,
+       unconnected nodes.
+     - high
+     - The column keeps the schematic's instance names, the bench uses the
+       extracted names, and a test reads them from the deck.
+     - ``tests/test_charge.py``; charge bench
+   * - A7
+     - A slip in the column script that labels a mirrored cell's word line at
+       the height of an unmirrored one leaves the port on a patch of metal
+       that reaches no access gate.
+     - medium
+     - Planted as a fault of the layout.
+     - fault ``column_unmirrored_word_labels`` (lvs, ``bitslice.toml``)
+   * - A8
+     - With the drawn columns at the top level of the metered harness, the
+       current bench's Newton steps stopped converging at the end of reset
+       under KLU, and the run did not finish within signoff's 60 minutes.
+     - high
+     - The current bench sets a 1 Tohm shunt from every node to ground,
+       which draws well under 0.1 uA in all.
+     - current bench at tt

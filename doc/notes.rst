@@ -1314,3 +1314,91 @@ core-minutes is not met. What remains is bounded by
 the charge tolerance that the charge figures need, by the 0.2 ns step bound
 that the refresh divider needs, and by the idle current of the refresh bench,
 which moves by up to 2 uA with the steps.
+
+Drawn bit cell and column
+-------------------------
+
+The bit cell is drawn at the column pitch of the slice, 5.5 um, and 1.84 um
+high. At that height the nwell must start 1.0 um above the vss edge, so that
+the column precharge below the column can keep its own nwell (on vpre)
+1.27 um away, and an nfet diffusion needs 0.34 um to the nwell. A single
+0.84 um pull-down does not fit below it, so each pull-down is drawn as two
+0.42 um fingers, which the match merges back into the schematic's device.
+Mirrored pairs share the supply rails and the nwell, but not the diffusion
+contacts, because every gate of the cell crosses its strip vertically.
+
+The rails run across one column only, so the column script joins them with a
+metal2 strap for each supply between the bit lines. With the straps 0.55 um
+from the bit lines (x = 2.2 and 3.3 um) the extracted wiring was 10.48 fF on
+bl and 10.55 fF on br; with them in the middle (x = 2.45 and 3.05 um) it is
+10.24 fF and 10.26 fF (``signoff extract``, capacitance only, column alone).
+Either is well above the 6 fF that the schematic carried, most of it to the
+rails and straps (3.9 fF to vss and 1.9 fF to vdd on bl), 1.26 fF to the
+storage node under the line and 0.16 fF to each word line. The drawn access
+drains are about half the area that the schematic gave them (0.0588 against
+0.1218 um2), which takes back part of it.
+
+The charge of a fast write and the charge ratio at tt rose with the drawn
+column, cell and driver (extracted slice, routed sequencer, ``signoff sim
+signoff/eupcram.toml charge --corner tt`` against the clean CI run of
+0fd9e9c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Estimated column
+     - Drawn column
+   * - fast write, bit-line supply
+     - 112.6 fC
+     - 118.9 fC
+   * - worst recycling write over a fast write
+     - 0.684
+     - 0.689
+   * - steady recycling write over a fast write
+     - 0.682
+     - 0.686
+   * - total ratio, pump drive included
+     - 1.134
+     - 1.116
+   * - share line, recycle line
+     - 19.7 fC, 18.7 fC
+     - 19.7 fC, 18.7 fC
+   * - slice bench ratio (``slice``)
+     - 0.687
+     - 0.697
+
+The drive of the pump's lines did not move, so the total ratio falls as the
+fast write grows. The ratio stays within the 0.7 row, and the project's 0.66
+is further away.
+
+Word-line driver at the cell pitch
+----------------------------------
+
+At the 1.84 um pitch the driver's 2.52 um hvt pull-up is folded into six
+0.42 um fingers and its 1.26 um pull-down into three, which makes the driver
+4.54 um wide. In a bench of the driver alone, outside the project (50 ps input
+edge, four access gates and 8 fF, tt), the extracted driver took 114 ps
+(rising) and 137 ps (falling) against 105 ps and 120 ps on the schematic,
+mostly from about 1.3 fF of wiring on the node between its stages.
+With the drawn column, cell and driver the read access at ss, 1.62 V, 125 C is
+2.460 ns against 2.387 ns (``signoff sim signoff/eupcram.toml read --corner ss
+--at temp=125``), within the 3 ns row.
+
+Current bench stalled on the drawn column
+-----------------------------------------
+
+With the drawn column the current bench did not finish in the 60 minutes that
+signoff allows, against about 5 minutes before. Between 1 and 3 ns, at the
+end of the supply ramp and reset, it took 50 Newton iterations for each time
+point against 4 to 10 elsewhere, and without device bypass it stopped with a
+time step too small. The same deck with the column's schematic, or the
+pattern deck with the drawn column, converged normally. The current bench is
+the only one that places the columns at the top level with a 0 V meter on
+each supply pin and control line (the metered harness). ngspice's default
+sparse solver and a 1 Tohm shunt from every node to ground (``rshunt``) each
+brought the first 3 ns back to 4 iterations a point, so the cause is the
+conditioning of that matrix under KLU, and no node of the extracted column
+floats. The current bench now sets ``rshunt=1e12``, which draws well under
+0.1 uA in all, and runs in 6.0 minutes at tt (copies of the deck run by hand
+on the same machine, tt).
