@@ -1341,7 +1341,8 @@ drains are about half the area that the schematic gave them (0.0588 against
 The charge of a fast write and the charge ratio at tt rose with the drawn
 column, cell and driver (extracted slice, routed sequencer, ``signoff sim
 signoff/eupcram.toml charge --corner tt`` against the clean CI run of
-0fd9e9c):
+0fd9e9c; in this run the replica's cells and the word-line loads were drawn
+cells too, which the sign-off now takes from the schematic):
 
 .. list-table::
    :header-rows: 1

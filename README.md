@@ -214,9 +214,11 @@ word-line driver are drawn from plain rectangles by `layout/bitcell.tcl`,
 `layout/colprecharge.tcl`, `layout/column.tcl` and `layout/wldriver.tcl`,
 under the kit's logic rules. The column script places the drawn cells,
 mirrored in pairs so that two cells share each supply rail, over the column
-precharge. `signoff run signoff/bitcell.toml` judges the cell alone, and
+precharge. `signoff run signoff/bitcell.toml` judges the cell alone.
 `signoff/bitslice.toml` and `signoff/eupcram.toml` simulate the extracted
-column, cell and driver.
+column, whose cells are the drawn ones, and the extracted word-line driver.
+The macro's read SNM and write trip rows stay on the cell's schematic, as the
+specification sets them, and so do the two cells of the sense timer's replica.
 
 | Figure | Value |
 | --- | --- |
