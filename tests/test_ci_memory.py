@@ -48,7 +48,7 @@ def test_missing_log_fails(tmp_path):
 def test_eight_cores_take_two_lanes_within_the_memory():
     total = 24 * GIB
     macro, side, lanes, _ = signoff_jobs.plan(total, 8)
-    assert (macro, side, lanes) == (5, 2, 2)
+    assert (macro, side, lanes) == (4, 2, 2)
     used = signoff_jobs.BASE_KB + macro * signoff_jobs.RUN_KB + side * signoff_jobs.SIDE_RUN_KB
     assert used <= 0.75 * total
     # one more macro run would eat into the free quarter

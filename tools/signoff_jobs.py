@@ -12,8 +12,9 @@ import sys
 
 GIB_KB = 1024 * 1024
 
-# largest run: a macro bench on the routed sequencer (2.87 GiB peak, current bench at tt)
-RUN_KB = 3.0 * GIB_KB
+# largest run: a macro bench on the routed sequencer and the drawn columns (3.6 GiB
+# resident, current bench at tt)
+RUN_KB = 3.7 * GIB_KB
 
 # largest run of the small configurations: the sequencer alone over a refresh
 # interval (0.81 GiB peak, ctrl_refresh at tt); the slice and cell runs are smaller
@@ -24,11 +25,11 @@ BASE_KB = 0.8 * GIB_KB
 
 # CPU time of each configuration's whole signoff run and its longest single run,
 # in minutes, from the run folders of the clean CI run on eight cores (README, CI)
-MACRO = {"minutes": 116.0, "longest": 11.2}
+MACRO = {"minutes": 160.0, "longest": 16.5}
 SIDE = [
-    {"config": "sequencer", "minutes": 30.9, "longest": 10.8},
-    {"config": "bitcell", "minutes": 0.1, "longest": 0.1},
-    {"config": "bitslice", "minutes": 5.7, "longest": 1.5},
+    {"config": "sequencer", "minutes": 30.2, "longest": 10.2},
+    {"config": "bitcell", "minutes": 0.2, "longest": 0.1},
+    {"config": "bitslice", "minutes": 16.5, "longest": 3.8},
 ]
 
 
