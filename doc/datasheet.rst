@@ -13,14 +13,14 @@ writes at 100 MHz. Reads run at 100 MHz in either mode.
 
 The macro is intended for descriptor and flow-table memories in network and
 optical-link chips with narrow words. At its 16 rows the pump does not yet pay
-for itself in supply charge: a recycling write at tt draws 35.4 fC less from
-the bit-line supply than a fast write's 112.5 fC for each bit, and driving the
-pump's share and recycle lines takes 38.5 fC (charge bench, extracted slice,
-routed sequencer), so a recycling write costs about as much supply charge as a
-fast write. Of the 198.7 uA that the macro draws at tt with writes and reads
-alternating at 50 MHz, 132.9 uA is the sequencer and its control lines, and
-the four bit slices and the bit-line precharge together take 34.9 uA (power
-section). The saving
+for itself in supply charge: a recycling write at tt draws 36.8 fC less from
+the bit-line supply than a fast write's 118.9 fC for each bit, and driving the
+pump's share and recycle lines takes 38.4 fC (charge bench, drawn blocks
+extracted, routed sequencer), so a recycling write costs about as much supply
+charge as a fast write. Of the 198.5 uA that the macro draws at tt with writes
+and reads alternating at 50 MHz, 130.9 uA is the sequencer and its control
+lines, and the four bit slices and the bit-line precharge together take
+35.6 uA (power section). The saving
 grows with the bit-line capacitance, that is with the number of rows, while
 the drive of the pump's lines does not depend on it.
 
@@ -200,8 +200,8 @@ Timing
      - the release must fall in a low half
    * - read access, clk at E0 to dout at 50 %
      -
-     - 2.53 ns
-     - ss, 1.62 V, worst of -40, 25 and 125 C, at -40 C (2.39 ns at 125 C)
+     - 2.59 ns
+     - ss, 1.62 V, worst of -40, 25 and 125 C, at -40 C (2.45 ns at 125 C)
    * - recycling write, request to next request
      - 20 ns
      -
@@ -215,12 +215,12 @@ Timing
      - 519 periods
      - ready low for five periods
 
-The read access at ss and 1.62 V is 2.528 ns at -40 C, 2.475 ns at 25 C and
-2.387 ns at 125 C (``read``, extracted slice, routed sequencer). The
+The read access at ss and 1.62 V is 2.587 ns at -40 C, 2.516 ns at 25 C and
+2.453 ns at 125 C (``read``, drawn blocks extracted, routed sequencer). The
 specification's 3 ns limit is set at 125 C, and the project's row holds the
 same limit at all three temperatures. The access is longest at the cold end,
 because the sense timer fires with more split than it needs when cold
-(1232 mV at -40 C against 737 mV at 125 C). The sweep over the supply range
+(874 mV at -40 C against 504 mV at 125 C). The sweep over the supply range
 (``make datasheet-sweep``) was not run on this design; its last run, on the
 synthesised sequencer and the earlier sense timer, gave the longest access
 at 1.62 V.
@@ -246,15 +246,17 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from one clean run of the continuous integration on a
-fresh clone of commit f8c423a (``signoff run`` on ``signoff/eupcram.toml``,
-``signoff/sequencer.toml`` for the refresh rows and ``signoff/bitslice.toml``
-for the slice row). It ended SIGNOFF PASS on the macro and on the sequencer,
-and SIGNOFF OPEN on the bit slice, whose row waits for the drawn bit cell and
-word-line driver. "Extracted slice" means that the drawn bit
-slice is simulated as its extraction (capacitance only), with the array,
-decoders and sense timer as schematics and the sequencer as the routed netlist
-of the stock flow: the kit's transistor netlists of its cells, its clock
-buffer and the wire capacitance of each net. Limits are maxima unless they say
+fresh clone of commit fa3181a (``signoff run`` on ``signoff/eupcram.toml``,
+``signoff/sequencer.toml`` for the refresh rows, ``signoff/bitslice.toml`` for
+the slice row and ``signoff/bitcell.toml`` for the drawn cell's rows). It
+ended SIGNOFF PASS on all four. "Drawn blocks extracted" means that the drawn
+bit slice, the sixteen drawn columns (cells and column precharge) and the
+drawn word-line drivers are simulated as their extractions (capacitance
+only), with the decoders' gates, the sense timer and its replica as
+schematics and the sequencer as the routed netlist of the stock flow: the
+kit's transistor netlists of its cells, its clock buffer and the wire
+capacitance of each net. The word line's run across the four bits is an 8 fF
+estimate, because the array is drawn one column at a time. Limits are maxima unless they say
 otherwise.
 
 .. list-table::
@@ -269,45 +271,45 @@ otherwise.
      - Bench
    * - Pattern write and read, fast writes at 100 MHz
      - 0 errors
-     - 0 errors, highest unselected word line 4.0 mV
+     - 0 errors, highest unselected word line 9.7 mV
      - every corner
-     - extracted slice
+     - drawn blocks extracted
      - pattern_fast
    * - Pattern write and read, recycling writes at 50 MHz
      - 0 errors
-     - 0 errors, highest unselected word line 3.7 mV
+     - 0 errors, highest unselected word line 8.1 mV
      - every corner
-     - extracted slice
+     - drawn blocks extracted
      - pattern_recycle
    * - Reads through the bit slice under mismatch
      - 0 errors
      - 0 errors in 30 samples
      - tt
-     - extracted slice
+     - drawn blocks extracted
      - sense
    * - Bit-line charge, recycling over fast write, typical
      - 0.7
-     - 0.685 (steady 0.683)
+     - 0.690 (steady 0.686)
      - tt
-     - extracted slice
+     - drawn blocks extracted
      - charge
    * - Bit-line charge, recycling over fast write
      - 0.8
-     - 0.699
+     - 0.704
      - worst at ff
-     - extracted slice
+     - drawn blocks extracted
      - charge
    * - Total write charge, pump drive included (stretch)
      - 0.85
-     - 1.134, not met
+     - 1.116, not met
      - tt
-     - extracted slice
+     - drawn blocks extracted
      - charge
    * - Read access, clk to dout
      - 3 ns
-     - 2.387 ns
+     - 2.453 ns
      - ss, 1.62 V, 125 C
-     - extracted slice
+     - drawn blocks extracted
      - read
    * - Read SNM
      - 120 mV
@@ -327,23 +329,35 @@ otherwise.
      - ss, 1.62 V, -40 C
      - schematic
      - write_trip
+   * - Read SNM of the drawn cell
+     - 120 mV
+     - 306.0 mV
+     - worst at sf
+     - extracted cell
+     - snm (bit cell)
+   * - Write trip point of the drawn cell (project row)
+     - 250 mV
+     - 547.6 mV
+     - ss, 1.62 V, -40 C
+     - extracted cell
+     - write_trip (bit cell)
    * - Average supply current, writes and reads at 50 MHz
      - 200 uA
-     - 198.7 uA (132.9 uA on vddl)
+     - 198.5 uA (130.9 uA on vddl)
      - tt
-     - extracted slice
+     - drawn blocks extracted
      - current
    * - Standby current (stretch)
      - 5 uA
-     - 0.810 uA
+     - 0.859 uA
      - ff, 1.98 V, 125 C
-     - extracted slice
+     - drawn blocks extracted
      - standby
    * - Model charge ratio against the transistors
      - 10 %
-     - 0.91 %
+     - 1.06 %
      - worst at sf
-     - model and extracted slice
+     - model and drawn blocks extracted
      - model
    * - Sequencer bench failures
      - 0
@@ -396,8 +410,8 @@ otherwise.
    * - Recycling write after 2.6 us of idle, over the write before it (project row)
      - 1.01
      - 0.998
-     - worst at tt
-     - extracted slice
+     - worst at ff
+     - drawn blocks extracted
      - pump_idle
    * - Sequencer schedule over a pump refresh (project row)
      - 0 errors
@@ -413,42 +427,42 @@ otherwise.
      - ctrl_refresh
    * - Read access, clk to dout, over the temperature range (project row)
      - 3 ns
-     - 2.528 ns (2.475 ns at 25 C, 2.387 ns at 125 C)
+     - 2.587 ns (2.516 ns at 25 C, 2.453 ns at 125 C)
      - ss, 1.62 V, worst at -40 C
-     - extracted slice
+     - drawn blocks extracted
      - read
    * - Average supply current, the design's own budget (project row)
      - 150 uA
-     - 198.7 uA, not met
+     - 198.5 uA, not met
      - tt
-     - extracted slice
+     - drawn blocks extracted
      - current
    * - Model charge ratio (project row)
      - 0.8
-     - 0.706
+     - 0.713
      - worst at ff
      - model
      - model
    * - Model charge ratio, typical (project row)
      - 0.7
-     - 0.683
+     - 0.688
      - tt
      - model
      - model
    * - Bit slice alone with its four columns (slice row)
      - 0.8
-     - 0.709, not held by sign-off (pending)
+     - 0.714
      - worst at ff
-     - extracted slice
+     - drawn blocks extracted
      - slice
 
-The average current is met by 1.3 uA. The read access over the whole range is
+The average current is met by 1.5 uA. The read access over the whole range is
 given in the timing table, from the read sweep (``make datasheet-sweep``).
-Further figures of the charge bench at tt: share level 0.298 and return level
-0.304 of vdd, pump nodes within -0.077 V and 0.82 V, 0.563 for the first write
-after reset, 112.5 fC for a fast write, and of a recycling write's drive 19.7
+Further figures of the charge bench at tt: share level 0.303 and return level
+0.303 of vdd, pump nodes within -0.077 V and 0.84 V, 0.566 for the first write
+after reset, 118.9 fC for a fast write, and of a recycling write's drive 19.7
 fC on the share line and 18.7 fC on the recycle line. Each refresh, spread
-over its interval, adds 1.38 fC a write.
+over its interval, adds 1.42 fC a write.
 
 Power
 -----
@@ -456,8 +470,8 @@ Power
 The current bench runs writes and reads alternating at 50 MHz at tt and
 meters each block of the macro through a 0 V source on each of its supply
 pins and on each of the sequencer's eight control lines. The blocks add up to
-the three supplies (``current``, tt, extracted slice, routed sequencer, clean
-CI run of f8c423a):
+the three supplies (``current``, tt, drawn blocks extracted, routed
+sequencer, clean CI run of fa3181a):
 
 .. list-table::
    :header-rows: 1
@@ -467,43 +481,43 @@ CI run of f8c423a):
      - Average current
    * - sequencer, its control lines left out
      - vddl
-     - 103.3 uA
+     - 103.1 uA
    * - sequencer control lines: pre_n, wl_en, share, recycle, col_en, wen, rd, clear
      - vddl
-     - 29.6 uA
+     - 27.8 uA
    * - sense timer with its replica word line
      - vdd
-     - 11.9 uA
+     - 12.1 uA
    * - four bit slices (column mux, sense amplifier, write driver, pump)
      - vdd
-     - 18.0 uA
+     - 17.8 uA
    * - bit-line and data-line precharge
      - vpre
-     - 16.9 uA
+     - 17.8 uA
    * - row decoder with the word-line drivers
      - vdd
-     - 10.3 uA
+     - 11.1 uA
    * - column decoder
      - vdd
      - 8.5 uA
    * - bit cells
      - vdd
-     - 0.3 uA
+     - 0.4 uA
    * - total (row ``average_current``, at most 200 uA)
      -
-     - 198.7 uA
+     - 198.5 uA
 
 Most of the current is the sequencer's: its clock pins and flip-flops switch
 at 200 MHz whether or not an operation runs, and its lines drive the
 precharge gates of the whole array and the pump's switches. The project's own
 goal of 150 uA at tt is not met. Per bit and write at tt, the charge bench
-gives 112.5 fC of precharge charge for a fast write and 77.1 fC for a
-recycling one (ratio 0.685), a saving of 35.4 fC, against 19.7 fC on the
-share line and 18.7 fC on the recycle line, and 1.4 fC of each write's share
-of the pump refresh. The worst recycling write, all of this included, draws
-1.134 times the supply charge of a fast write (stretch row
+gives 118.9 fC of precharge charge for a fast write and 82.0 fC for the
+worst recycling one (ratio 0.690), a saving of 36.8 fC, against 19.7 fC on
+the share line and 18.7 fC on the recycle line, and 1.4 fC of each write's
+share of the pump refresh. The worst recycling write, all of this included,
+draws 1.116 times the supply charge of a fast write (stretch row
 ``total_charge_ratio``, 0.85, not met). The standby current at ff, 1.98 V,
-125 C is 0.81 uA (``standby``).
+125 C is 0.86 uA (``standby``).
 
 Curves
 ------

@@ -556,17 +556,18 @@ before the sign-off runs. They are numbered apart from the reviews above.
      - The drawn bit lines carry 10.2 fF of wiring against the 6 fF estimate,
        so the fast write grows and the charge ratio at tt rises.
      - medium
-     - None needed: the ratio stays within the 0.7 row (0.689 at tt against
+     - None needed: the ratio stays within the 0.7 row (0.690 at tt against
        0.684), and the pump was not grown.
-     - charge and slice benches on the drawn column
+     - charge and slice benches on the drawn column, clean CI runs of
+       fa3181a and 0fd9e9c
    * - A5
      - At the 1.84 um row pitch the word-line driver's devices are folded into
        0.42 um fingers, and the extracted driver is 9 to 14 % slower than its
        schematic, which adds to the read access.
      - low
-     - None needed: the read access at ss, 1.62 V, 125 C is 2.460 ns against
-       the 3 ns row.
-     - read bench on the drawn driver
+     - None needed: the read access at ss, 1.62 V, 125 C is 2.453 ns against
+       the 3 ns row (2.387 ns before), and 2.587 ns at -40 C.
+     - read bench on the drawn driver, clean CI run of fa3181a
    * - A6
      - The charge bench sets its cells through switches on their storage
        nodes, which the drawn column's flat extraction names xcell0_q, not

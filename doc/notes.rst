@@ -1315,6 +1315,12 @@ the charge tolerance that the charge figures need, by the 0.2 ns step bound
 that the refresh divider needs, and by the idle current of the refresh bench,
 which moves by up to 2 uA with the steps.
 
+With the drawn column, cell and word-line driver each macro run holds about
+3.6 GB instead of 3.0 GB and runs a quarter to a half longer (charge 64.6
+against 51.4 core-minutes, the pattern benches 55.7 against 38.9), so CI now
+starts four macro runs at once on 8 cores. The clean CI run of fa3181a took
+41 minutes and 188.7 core-minutes with 30.5 % of the memory free at its peak.
+
 Drawn bit cell and column
 -------------------------
 
@@ -1372,6 +1378,38 @@ cells too, which the sign-off now takes from the schematic):
 The drive of the pump's lines did not move, so the total ratio falls as the
 fast write grows. The ratio stays within the 0.7 row, and the project's 0.66
 is further away.
+
+By supply, the current bench's traffic (one write and one read every 40 ns,
+recycling writes, tt) drew the charge below in each 40 ns period, before
+(clean CI run of 0fd9e9c) and with the drawn column, cell and driver (clean CI
+run named in the README's results). No bench separates a read's charge from a
+write's yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply, charge a period
+     - Estimated column
+     - Drawn column
+   * - vpre (bit lines and data lines)
+     - 675 fC
+     - 710 fC
+   * - vdd (slices, decoders, timer, cells)
+     - 1956 fC
+     - 1995 fC
+   * - vddl (sequencer and its lines)
+     - 5315 fC
+     - 5235 fC
+   * - fast write of one bit, vpre (charge bench)
+     - 112.6 fC
+     - 118.9 fC
+   * - worst recycling write of one bit, vpre (charge bench)
+     - 77.0 fC
+     - 82.0 fC
+
+The sequencer's vddl figure moves by up to 2 uA (80 fC a period) whenever the
+time steps change (run time of the refresh bench), so its fall here is not
+a saving of the drawn array.
 
 Word-line driver at the cell pitch
 ----------------------------------

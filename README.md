@@ -44,41 +44,44 @@ Reads run at 100 MHz in either mode.
 The datasheet (`doc/datasheet.rst`) is the reference for users of the macro:
 pins, slot timing, operating conditions, the electrical table with every row
 of the specification and of the project, the current of each block, and the
-main curves. Its figures are from the clean CI run of commit f8c423a. The
-table below is from the clean CI run of commit 2bd9bf8 on a fresh clone with an
-empty HOME (26 minutes on 8 cores, 30.3 % of the memory free at its peak),
-which ended SIGNOFF PASS on `signoff/eupcram.toml` (25 of 25 rows, 3 of 3
-planted faults caught) and on `signoff/sequencer.toml`, and SIGNOFF OPEN on
-`signoff/bitslice.toml` and `signoff/bitcell.toml`, whose rows wait for the
-drawn array (see the pending list). Between the two runs the charge, pattern
-and refresh benches were shortened (design notes, run time of the charge
-bench, of a pattern run and of the refresh bench), and of the figures in the
-table only the charge ratio at tt moved in its printed digits (0.684 against
-0.685).
+main curves. Its figures and the table below are from the clean CI run of
+commit fa3181a on a fresh clone with an empty HOME (41 minutes on 8
+cores, 30.5 % of the memory free at its peak), which ended SIGNOFF PASS on
+every configuration: `signoff/eupcram.toml` (25 of 25 rows, 3 of 3 planted
+faults caught), `signoff/sequencer.toml`, `signoff/bitslice.toml` (the slice
+row on the drawn column, cell and word-line driver, 2 of 2 layout faults
+caught) and `signoff/bitcell.toml` (the drawn cell's read SNM and write trip).
 
-The drawn bit slice is simulated as its extraction in every macro bench. The
-array, decoders and sense timer are schematics, and the sequencer is the
-routed netlist of the stock OpenROAD flow, with the kit's transistor netlists
-of its cells, its clock buffer and the wire capacitance of each net
-(`make routed`).
+The drawn bit slice, the sixteen drawn columns with their cells and column
+precharge, and the drawn word-line drivers are simulated as their extractions
+in every macro bench ("drawn blocks extracted" below). The decoders' gates,
+the sense timer and its replica are schematics, the word line's run across
+the four bits is an 8 fF estimate, and the sequencer is the routed netlist of
+the stock OpenROAD flow, with the kit's transistor netlists of its cells, its
+clock buffer and the wire capacitance of each net (`make routed`). The cell's
+own rows in `signoff/eupcram.toml` (read SNM, write trip) hold its schematic,
+as the specification sets them.
 
 | Row | Limit | Result | Source | Corner | Bench |
 | --- | --- | --- | --- | --- | --- |
-| pattern, fast writes at 100 MHz | 0 errors | 0 errors | extracted slice | every corner | pattern_fast |
-| pattern, recycling writes at 50 MHz | 0 errors | 0 errors | extracted slice | every corner | pattern_recycle |
-| reads through the bit slice under mismatch | 0 errors | 0 errors in 30 samples | extracted slice | tt | sense |
-| bit-line charge, recycling over fast write, typical | 0.7 | 0.684 | extracted slice | tt | charge |
-| bit-line charge, recycling over fast write, every corner | 0.8 | 0.699 | extracted slice | worst at ff | charge |
-| total write charge, pump drive included (stretch) | 0.85 | **1.134, not met** | extracted slice | tt | charge |
-| read access, clock pin to dout | 3 ns | 2.387 ns | extracted slice | ss, 1.62 V, 125 C | read |
-| read access over the temperature range (project row) | 3 ns | 2.528 ns | extracted slice | ss, 1.62 V, worst at -40 C | read |
+| pattern, fast writes at 100 MHz | 0 errors | 0 errors | drawn blocks extracted | every corner | pattern_fast |
+| pattern, recycling writes at 50 MHz | 0 errors | 0 errors | drawn blocks extracted | every corner | pattern_recycle |
+| reads through the bit slice under mismatch | 0 errors | 0 errors in 30 samples | drawn blocks extracted | tt | sense |
+| bit-line charge, recycling over fast write, typical | 0.7 | 0.690 | drawn blocks extracted | tt | charge |
+| bit-line charge, recycling over fast write, every corner | 0.8 | 0.704 | drawn blocks extracted | worst at ff | charge |
+| total write charge, pump drive included (stretch) | 0.85 | **1.116, not met** | drawn blocks extracted | tt | charge |
+| read access, clock pin to dout | 3 ns | 2.453 ns | drawn blocks extracted | ss, 1.62 V, 125 C | read |
+| read access over the temperature range (project row) | 3 ns | 2.587 ns | drawn blocks extracted | ss, 1.62 V, worst at -40 C | read |
 | read SNM | 120 mV | 314.8 mV | schematic | worst at sf | snm |
 | read SNM, mean minus 3 sigma | 40 mV | 250.0 mV | schematic | worst at sf, 30 samples | snm |
 | write trip point | 250 mV | 537.6 mV | schematic | ss, 1.62 V, -40 C | write_trip |
-| average supply current, writes and reads at 50 MHz | 200 uA | 198.7 uA | extracted slice | tt | current |
-| average supply current, the design's own budget (project row) | 150 uA | **198.7 uA, not met** | extracted slice | tt | current |
-| standby current (stretch) | 5 uA | 0.810 uA | extracted slice | ff, 1.98 V, 125 C | standby |
-| model charge ratio against the transistors | 10 % | 0.91 % | model | worst at sf | model |
+| read SNM of the drawn cell | 120 mV | 306.0 mV | extracted cell | worst at sf | snm (bitcell.toml) |
+| write trip point of the drawn cell (project row) | 250 mV | 547.6 mV | extracted cell | ss, 1.62 V, -40 C | write_trip (bitcell.toml) |
+| bit slice alone with its four drawn columns | 0.8 | 0.714 | drawn blocks extracted | worst at ff | slice (bitslice.toml) |
+| average supply current, writes and reads at 50 MHz | 200 uA | 198.5 uA | drawn blocks extracted | tt | current |
+| average supply current, the design's own budget (project row) | 150 uA | **198.5 uA, not met** | drawn blocks extracted | tt | current |
+| standby current (stretch) | 5 uA | 0.859 uA | drawn blocks extracted | ff, 1.98 V, 125 C | standby |
+| model charge ratio against the transistors | 10 % | 1.06 % | model | worst at sf | model |
 | sequencer bench, failures | 0 | 0 | RTL | none | sequencer |
 | sequencer reset test, unknown outputs | 0 | 0 | RTL | none | sequencer |
 | flow: violations, derate | 0, 5 % | 0, 5 % | routed layout | slow and fast | flow |
@@ -274,48 +277,51 @@ CI (`.ci/run`) runs `make test`, then `signoff run` on every configuration in
 core-minutes of every bench (`tools/run_minutes.py`), `signoff/pending` and its
 own minutes. `tools/signoff_jobs.py` plans the runs from the cores that CI may
 use (its CPU affinity, so `taskset -c 0,1 bash .ci/run` plans for two) and from
-the memory, because a macro run holds about 3 GB and a quarter of the memory
-must stay free. It estimates each configuration's time from its recorded
-core-minutes and longest run, and chooses between two lanes (the macro's
-configuration in one, the sequencer alone, the drawn bit cell and the drawn bit
-slice in turn in the other) and one lane that takes every configuration in turn
-on every core. On the 24 GB machine it gives two lanes with five macro runs and
-two small runs at once on 8 cores, and one lane with two runs at once on 2
-cores.
+the memory, because a macro run holds about 3.6 GB and a quarter of the
+memory must stay free. It estimates each configuration's time from its
+recorded core-minutes and longest run, and chooses between two lanes (the
+macro's configuration in one, the sequencer alone, the drawn bit cell and the
+drawn bit slice in turn in the other) and one lane that takes every
+configuration in turn on every core. On the 24 GB machine it gives two lanes
+with four macro runs and two small runs at once on 8 cores, and one lane with
+two runs at once on 2 cores.
 
 | Run (fresh clone, empty HOME, nothing else running) | Wall time | Memory used at peak | Free at peak | Sign-off core-minutes |
 | --- | --- | --- | --- | --- |
-| commit 2bd9bf8, 8 cores | 26 minutes | 16.40 of 23.54 GB | 30.3 % | 152.3 |
-| commit 0b1bb4d, 2 cores (`taskset -c 0,1`) | 92 minutes | 6.27 of 23.54 GB | 73.4 % | 164.2 |
+| commit fa3181a, 8 cores, drawn column, cell and word-line driver | 41 minutes | 16.37 of 23.54 GB | 30.5 % | 188.7 |
+| commit 2bd9bf8, 8 cores, estimated array | 26 minutes | 16.40 of 23.54 GB | 30.3 % | 152.3 |
+| commit 0b1bb4d, 2 cores (`taskset -c 0,1`), estimated array | 92 minutes | 6.27 of 23.54 GB | 73.4 % | 164.2 |
 
-Core-minutes of each bench in the 8-core run (wall time of each single-threaded
-run, from its run folder; five macro runs and two sequencer runs at once, so
-each run shares the memory bandwidth with six others):
+Core-minutes of each bench in the run of fa3181a (wall time of each
+single-threaded run, from its run folder; four macro runs and two sequencer
+runs at once, so each run shares the memory bandwidth with five others), with
+the run of 2bd9bf8 on the estimated array beside it:
 
-| Bench | Configuration | Runs | Core-minutes |
-| --- | --- | --- | --- |
-| charge | eupcram | 5 | 51.4 |
-| ctrl_refresh | sequencer | 3 | 30.9 |
-| pattern_recycle | eupcram | 5 | 22.0 |
-| pattern_fast | eupcram | 5 | 16.9 |
-| model | eupcram | 5 | 6.1 |
-| slice | bitslice | 5 | 5.6 |
-| current | eupcram | 1 | 5.3 |
-| read | eupcram | 3 | 4.7 |
-| sense | eupcram | 30 | 2.9 |
-| standby | eupcram | 1 | 2.2 |
-| planted faults (builds and reruns) | eupcram, bitslice | 10 | 1.3 |
-| flow (OpenROAD on every core, wall time) | eupcram | 1 | 1.2 |
-| snm, pump_idle, write_trip, sequencer | eupcram, bitcell | 167 | 2.0 |
-| total | | 241 | 152.3 |
+| Bench | Configuration | Runs | Core-minutes | Estimated array |
+| --- | --- | --- | --- | --- |
+| charge | eupcram | 5 | 64.6 | 51.4 |
+| pattern_recycle | eupcram | 5 | 31.8 | 22.0 |
+| ctrl_refresh | sequencer | 3 | 28.4 | 30.9 |
+| pattern_fast | eupcram | 5 | 23.9 | 16.9 |
+| slice | bitslice | 5 | 9.6 | 5.6 |
+| model | eupcram | 5 | 8.0 | 6.1 |
+| read | eupcram | 3 | 6.5 | 4.7 |
+| current | eupcram | 1 | 5.4 | 5.3 |
+| sense | eupcram | 30 | 3.3 | 2.9 |
+| standby | eupcram | 1 | 2.5 | 2.2 |
+| planted faults (builds and reruns) | eupcram, bitslice | 11 | 1.8 | 1.3 |
+| flow (OpenROAD on every core, wall time) | eupcram | 1 | 1.0 | 1.2 |
+| snm, pump_idle, write_trip, sequencer | eupcram, bitcell | 168 | 1.9 | 2.0 |
+| total | | 243 | 188.7 | 152.3 |
 
-On 2 cores `make test` took 5 minutes, `signoff/eupcram.toml` 57 with two runs
-at once, and the small configurations 30, of which the three refresh runs
-took 26 (two at once, then the third alone). The same runs took more CPU time
-there than beside six others on 8 cores (ctrl_refresh 40.5 against 30.9
-core-minutes, charge 49.5 against 51.4). Both runs are above the project's
-budgets of 100 core-minutes and of 75 minutes on 2 cores, and the 2-core run
-is within CI's limit of 120 minutes (pending `ci_core_minutes`).
+The bit cell's configuration adds its five snm runs and one write_trip run,
+0.1 core-minutes in all. The drawn columns add about 5,900 capacitors and make
+each macro run a quarter to a half longer and 0.6 GB larger. No 2-core run was
+made on the drawn array. From the core-minutes above, `tools/signoff_jobs.py`
+estimates 103 minutes of sign-off on 2 cores, to which `make test` adds about
+5, which is within CI's limit of 120 minutes but not within the project's 75.
+Both the 8-core time and the core-minutes are above the project's budgets
+(pending `ci_core_minutes`).
 
 Before a release, four runs at tt write every word and read it back, with the
 low address nibble, the high one and their complements as data, so that a word
