@@ -524,6 +524,46 @@ figures of the same run conditions (clean CI run of ba3e98d: 2.528, 2.475 and
 the bit slice is its extraction and the rest schematics. The two tt crossings
 differ only in the pump, which no read path passes.
 
+Drawn cell and column
+---------------------
+
+The drawn bit cell and the bit slice on the drawn column were run once at the
+three crossings that move their devices, with the configurations' own corners
+moved by ``--at`` (``signoff sim signoff/bitcell.toml snm --corner ss --at
+temp=125``, ``--corner ff --at vdd=1.62`` and ``--corner ff --at temp=-40``,
+and the same for ``slice`` in ``signoff/bitslice.toml``), commit 4de5728.
+The two tt crossings with high and low passives were not run, because these
+configurations have no such corner and the cell holds no kit resistor or
+capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Read SNM, drawn cell (120 mV)
+     - Slice ratio (0.8)
+     - Slice phase gap
+     - Idle column leakage
+   * - ss_hot (ss, 1.62 V, 125 C)
+     - 369.8 mV
+     - 0.693
+     - 1.66 ns
+     - 4.5 nA
+   * - ff_hot_low (ff, 1.62 V, 125 C)
+     - 300.6 mV
+     - 0.715
+     - 1.76 ns
+     - 48.9 nA
+   * - ff_cold (ff, 1.98 V, -40 C)
+     - 393.3 mV
+     - 0.697
+     - 1.80 ns
+     - 0.3 nA
+
+Every limit holds. The drawn cell's write trip at ss_hot is 547.6 mV
+(250 mV). The lowest SNM of the drawn cell is at ff_hot_low, below its
+worst sign-off corner (306.0 mV at sf).
+
 Mismatch records
 ----------------
 
