@@ -9,22 +9,13 @@ file delete -force column.mag column.gds
 load column
 set ::problems {}
 
-# leaf frames and label heights, in um
-proc label_y {cell} {
-    set heights {}
-    set scale $::unit
-    set file [open $cell.mag]
-    foreach line [split [read $file] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {set scale [expr {0.01 * $num / $den}]}
-        if {[regexp {^rlabel \S+ \S+ (-?\d+) \S+ \S+ \S+ (\S+)$} $line -> y net]} {dict set heights $net [expr {$y * $scale}]}
-    }
-    close $file
-    return $heights
-}
-lassign [lindex [dict get [read_device bitcell] FIXED_BBOX] 0] cell_x1 cell_y1 cell_x2 cell_y2
-lassign [lindex [dict get [read_device colprecharge] FIXED_BBOX] 0] pre_x1 pre_y1 pre_x2 pre_y2
+# leaf frames and the word-line strap of the cell
+set cell_shapes [read_device bitcell]
+set precharge_shapes [read_device colprecharge]
+lassign [lindex [dict get $cell_shapes FIXED_BBOX] 0] cell_x1 cell_y1 cell_x2 cell_y2
+lassign [lindex [dict get $precharge_shapes FIXED_BBOX] 0] pre_x1 pre_y1 pre_x2 pre_y2
 set pitch [expr {$cell_y2 - $cell_y1}]
-set word_y [expr {[dict get [label_y bitcell] wl] - $cell_y1}]
+set word_y [expr {[lindex [dict get $cell_shapes labels wl] 2] - $cell_y1}]
 set bottom [expr {-($pre_y2 - $pre_y1)}]
 
 # precharge below the bottom cell
@@ -84,8 +75,8 @@ for {set row 0} {$row < $rows} {incr row} {
 foreach {net x} {bl 1.375 br 4.125} {
     port $net metal3 $x [expr {$bottom + 0.17}]
 }
-dict for {net y} [label_y colprecharge] {
-    if {$net in {pre_n vpre}} {port $net metal1 0.3 [expr {$y - $pre_y2}]}
+foreach net {pre_n vpre} {
+    port $net metal1 0.3 [expr {[lindex [dict get $precharge_shapes labels $net] 2] - $pre_y2}]
 }
 
 property FIXED_BBOX [format "0 %d %d %d" [expr {round($bottom * 100)}] [expr {round($::width * 100)}] [expr {round($top * 100)}]]

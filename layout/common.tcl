@@ -102,7 +102,8 @@ proc fixed_bbox {bottom} {
     property FIXED_BBOX [format "0 %d %d 0" [expr {round($bottom * 100)}] [expr {round($::width * 100)}]]
 }
 
-# device geometry from the generated cell
+# geometry of a saved cell: rectangles by layer, FIXED_BBOX, and each label's
+# layer and centre under "labels"
 proc read_device {def} {
     set layers {}
     set layer ""
@@ -118,6 +119,9 @@ proc read_device {def} {
         if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             dict set layers FIXED_BBOX [list [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
                 [expr {$x2 * $scale}] [expr {$y2 * $scale}]]]
+        }
+        if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> kind x1 y1 x2 y2 net]} {
+            dict set layers labels $net [list $kind [expr {($x1 + $x2) * $scale / 2}] [expr {($y1 + $y2) * $scale / 2}]]
         }
     }
     close $file

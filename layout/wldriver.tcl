@@ -3,30 +3,19 @@ source [file join [file dirname [info script]] common.tcl]
 set ::problems {}
 
 # the bit cell's frame gives the pitch, and its wl strap the word line
-proc read_bitcell {path} {
-    set scale $::unit
-    set frame {}
-    set label {}
-    set strips {}
-    set layer ""
-    set file [open $path]
-    foreach line [split [read $file] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {set scale [expr {0.01 * $num / $den}]}
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer eq "metal1" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            lappend strips [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$y2 * $scale}]]
-        }
-        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            set frame [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-        }
-        if {[regexp {^[rf]label metal1 (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* wl$} $line -> x1 y1 x2 y2]} {
-            set label [expr {($y1 + $y2) * $scale / 2}]
-        }
-    }
-    close $file
-    if {$frame eq "" || $label eq ""} {
-        lappend ::problems "$path has no FIXED_BBOX or no wl label on metal1"
+proc read_bitcell {def} {
+    set shapes [read_device $def]
+    if {![dict exists $shapes FIXED_BBOX] || ![dict exists $shapes labels wl]
+            || [lindex [dict get $shapes labels wl] 0] ne "metal1"} {
+        lappend ::problems "$def.mag has no FIXED_BBOX or no wl label on metal1"
         return
+    }
+    set frame [lindex [dict get $shapes FIXED_BBOX] 0]
+    set label [lindex [dict get $shapes labels wl] 2]
+    set strips {}
+    foreach r [dict get $shapes metal1] {
+        lassign $r x1 y1 x2 y2
+        lappend strips [list $x1 $y1 $y2]
     }
     lassign $frame left bottom right top
     set ::pitch [expr {$top - $bottom}]
@@ -43,7 +32,7 @@ proc read_bitcell {path} {
         }
     }
     if {$high - $low < 0.14} {
-        lappend ::problems "the wl label of $path is not on a strap at the left edge"
+        lappend ::problems "the wl label of $def.mag is not on a strap at the left edge"
         return
     }
     set ::word_y [expr {($low + $high) / 2 - $bottom}]
@@ -51,7 +40,7 @@ proc read_bitcell {path} {
 }
 
 if {[file exists build/layout/bitcell.mag]} {
-    read_bitcell build/layout/bitcell.mag
+    read_bitcell build/layout/bitcell
 } else {
     lappend ::problems "build/layout/bitcell.mag is missing, so the row pitch is unknown"
 }
