@@ -138,6 +138,20 @@ def test_current_bench_prints_every_figure(tmp_path):
         assert figures[f"block_{block}_ua"] == pytest.approx(value, rel=1e-3)
 
 
+def test_fast_write_bench_averages_over_its_own_traffic(tmp_path):
+    slots = schedule.timeline(schedule.current_fast())
+    table = metered_run(stop=slots[-1].end + 10e-9)
+    t = table["time"]
+    after = t >= slots[-1].end
+    table["i(vvpre)"][after] -= 1e-3
+    table["i(vmeter_column_0_0_vpre)"][after] += 1e-3
+    write_dat(tmp_path / "current.dat", table)
+    code, figures = run_post("current.py", tmp_path, "current_fast")
+    assert code == 0
+    assert figures["avg_ua"] == pytest.approx(sum(BLOCK_UA.values()), rel=1e-3)
+    assert figures["vpre_ua"] == pytest.approx(BLOCK_UA["precharge"], rel=1e-3)
+
+
 def test_run_without_meters_fails(tmp_path):
     slots = schedule.timeline(schedule.current())
     table = metered_run(stop=slots[-1].end + 10e-9)

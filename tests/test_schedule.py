@@ -20,7 +20,7 @@ def test_operations_follow_each_other_by_their_periods():
 
 
 def test_inputs_change_only_while_the_clock_is_high():
-    ops = schedule.pattern("recycle") + schedule.current()
+    ops = schedule.pattern("recycle") + schedule.current() + schedule.current_fast()
     for name, points in schedule.input_waves(ops).items():
         for time, _ in points[1:]:
             phase = (time - schedule.FIRST_EDGE) % schedule.PERIOD
@@ -43,6 +43,17 @@ def test_request_inputs_hold_the_operation():
     assert [level(f"din{b}", edge) for b in range(4)] == [0, 1, 1, 0]
     assert level("we", edge) == 1 and level("we", edge + 2 * schedule.PERIOD) == 0
     assert level("req", edge + 3 * schedule.PERIOD) == 0
+
+
+def test_fast_current_traffic_starts_an_operation_every_20_ns():
+    ops = schedule.current_fast()
+    slots = [slot for slot in schedule.timeline(ops) if slot.op.kind != "idle"]
+    assert [slot.op.kind for slot in slots] == ["fast", "read"] * 4
+    assert [slot.edge for slot in slots] == pytest.approx([35e-9 + 20e-9 * index for index in range(8)])
+    assert schedule.timeline(ops)[-1].end == pytest.approx(schedule.timeline(schedule.current())[-1].end)
+    recycling = [(op.addr, op.data) for op in schedule.current() if op.kind == "recycle"]
+    assert [(op.addr, op.data) for op in ops if op.kind == "fast"] == recycling
+    assert schedule.expected_reads(ops) == [0x5, 0xA, 0x3, 0xC]
 
 
 def test_read_before_write_is_refused():

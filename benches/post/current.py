@@ -63,8 +63,8 @@ def check_sum(parts, supplies):
 
 def measure(bench):
     table = waves.load(os.path.join(waves.run_dir(), "current.dat"))
-    if bench == "current":
-        slots = schedule.timeline(schedule.current())
+    if bench in ("current", "current_fast"):
+        slots = schedule.timeline(schedule.BENCHES[bench]())
         start, stop = slots[0].edge, slots[-1].end
         supplies = averages(table, start, stop)
         parts = blocks(table, start, stop, metering.macro_plan())

@@ -191,6 +191,18 @@ def current():
     return ops
 
 
+def current_fast():
+    """The current traffic with each recycling write made a fast write and two idle
+    periods, so an operation still starts every 20 ns."""
+    ops = []
+    for op in current():
+        if op.kind == "recycle":
+            ops += [Op("fast", op.addr, op.data), Op("idle", periods=2)]
+        else:
+            ops.append(op)
+    return ops
+
+
 def word(bit):
     """One bit's data on every bit of the word."""
     return 0xF if bit else 0x0
@@ -338,6 +350,7 @@ BENCHES = {
     "pattern_recycle": lambda: pattern("recycle"),
     "read": read_access,
     "current": current,
+    "current_fast": current_fast,
 }
 BENCHES.update({name: (lambda data=data: all_words(data)) for name, data in ALL_WORDS_DATA.items()})
 
