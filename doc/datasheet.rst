@@ -88,9 +88,10 @@ Operation
 ---------
 
 All timing is derived from clk. req, we, mode, addr and din pass through
-latches that are open while clk is low and ready is high, and the rising edge
-that ends such a low half captures them (the capturing edge, E0). A request
-while ready is low is ignored, and the inputs are held by the latches until
+latches, and the rising edge that ends a low half with ready high captures
+them (the capturing edge, E0). The req, we and mode latches are open while
+clk is low and ready is high. The addr and din latches stay open through idle
+periods as well and close at E0. A request while ready is low is ignored, and the inputs are held by the latches until
 the operation ends. Inputs are launched most easily from flip-flops on the
 falling edge of clk, which meets both the setup and the hold below. Each period after E0 is split into its high half (H) and
 its low half (L). The last period of every operation accepts the next

@@ -592,3 +592,23 @@ before the sign-off runs. They are numbered apart from the reviews above.
      - The current bench sets a 1 Tohm shunt from every node to ground,
        which draws well under 0.1 uA in all.
      - current bench at tt
+
+Review of the average current with fast writes
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With fast writes at 50 MHz the macro drew 200.41 uA at tt, because
+       every idle period opened all thirteen input latches.
+     - high
+     - The address and data latches stay open while idle and close at a
+       captured request.
+     - ``current_fast`` at tt

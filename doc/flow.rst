@@ -29,20 +29,21 @@ derate                       0.95 early, 1.05 late, on cells and nets, in the SD
 ``SKIP_CTS_REPAIR_TIMING``   1; timing is repaired in ``flow/post_cts.tcl``
 ===========================  ==============================================================
 
-The clock tree is written in the RTL. The access gate and the input latches'
-gate (or2_4) take the clk pin itself, so that the word line starts as early
-as the pin allows. Every other sink (eight flip-flops, the hold gate and the
+The clock tree is written in the RTL. The access gate, the or2_4 that opens
+the request, write and mode latches and the and2 in front of the address and
+data latches' gate take the clk pin itself, so that the word line starts as
+early as the pin allows. Every other sink (eight flip-flops, the hold gate and the
 clock inverter in front of the three clock-low gates) is placed behind one
 kept ``sky130_fd_sc_hd__clkbuf_2``, ``clock_driver``. The stock flow always
 runs the tree builder, and it buffers clk as soon as the pin has more than
 one load, so ``flow/post_cts.tcl`` removes its buffers and dummy loads and
 joins their loads to the net above. The builder is still limited to clk,
 because by default it also takes every gated net below the clock gates (the
-column, word-line and access pulses and the input latches' enable) as a
+column, word-line and access pulses and the input latches' enables) as a
 clock net of its own and puts a tree in each pulse's path.
 
-The 46 cells that the RTL instantiates (clock buffer, input latches and their
-gate, clock gates, reset gates and output drivers) are set dont_touch before
+The 48 cells that the RTL instantiates (clock buffer, input latches and their
+gates, clock gates, reset gates and output drivers) are set dont_touch before
 the floorplan and kept through synthesis, placement and routing. The tree
 builder refuses to connect to a dont_touch instance, so the cells on clk are
 released for the tree alone and set again before the repair that follows it.

@@ -1441,3 +1441,61 @@ conditioning of that matrix under KLU, and no node of the extracted column
 floats. The current bench now sets ``rshunt=1e12``, which draws well under
 0.1 uA in all, and runs in 6.0 minutes at tt (copies of the deck run by hand
 on the same machine, tt).
+
+Average current with fast writes
+--------------------------------
+
+With each recycling write of the current traffic made a fast write and two
+idle periods, so that an operation still starts every 20 ns, the macro drew
+200.41 uA at tt against the 200 uA row, and 198.51 uA with the recycling
+writes (``current_fast`` and ``current``). A fast write refills the
+full-swing bit line, so vpre rose by 4.4 uA, and the share and recycle lines
+no longer switch. A fast write also leaves the sequencer idle for six
+periods of every eight instead of four, and its core drew 3.2 uA more. The
+cause is the input latches' gate, which opened all thirteen input latches in
+the low half of every idle period, while a busy period holds them closed.
+
+The address and data latches now have a gate of their own. It keeps them open
+through an idle period and closes them only at an edge that finds the request
+latch set, so their ten enables switch once for each operation. The request,
+write and mode latches stay on the or2_4 on the clock pin, because they
+decide the clock gates' enables.
+
+The attempts, each on the routed sequencer with the drawn blocks extracted
+(``signoff sim signoff/eupcram.toml current --corner tt``, and the same for
+``current_fast``), with the worst slack of a and d, which must settle 0.5 ns
+after the rising edge, at the flow's slow corner:
+
+=============================================================  =======  ============  ===========
+Gate of the address and data latches                           current  current_fast  a and d
+                                                               (uA)     (uA)          slack (ns)
+=============================================================  =======  ============  ===========
+the or2_4 of every input latch (before)                        198.51   200.41        0.773
+an or2_4 of clk and busy, clearing or not req                  --       --            --
+an and2_1 of clk and the request latch, then an or2_2          195.04   191.45        0.447
+an and2_1 of clk and the request latch, then an or2_4          195.72   192.87        0.776
+=============================================================  =======  ============  ===========
+
+With req on the gate, the latches would open late whenever req settles inside
+the low half, which the inputs' 1.5 ns setup allows. The flow's clock-gating
+check on that gate then failed by 1.06 ns at the slow corner, and OpenSTA
+times no data path through a latch's enable, so the late opening could not
+be checked in its place. It was not simulated. Behind a request that follows
+the operation before it, the or2_2 opened the latches 0.57 ns later than the
+old gate and a settled 0.33 ns later, which takes most of the address budget
+in front of the read word line. The or2_4 opens them 0.30 ns later, still
+before the latest inputs arrive, so a and d settle as before. The last row
+is kept. Its and2 switches once for each request and its or2_4 once for each
+operation.
+
+Charge by supply over the 160 ns window of each bench, before and after (the
+window holds four writes and four reads, and no bench separates a read's
+charge from a write's):
+
+============  ==========================  ==========================
+Supply        current, before and after   current_fast, before and after
+============  ==========================  ==========================
+vdd           7.982 and 7.954 pC          7.991 and 7.963 pC
+vpre          2.840 and 2.843 pC          3.548 and 3.540 pC
+vddl          20.94 and 20.52 pC          20.53 and 19.36 pC
+============  ==========================  ==========================

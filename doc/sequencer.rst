@@ -22,7 +22,8 @@ Sequencer bench
 ---------------
 
 The clock runs at 200 MHz with rising edges every 5 ns. The bench changes its
-inputs 0.2 ns after a rising edge, while the input latches are closed, and
+inputs 0.2 ns after a rising edge, while the request, write and mode latches
+are closed, and
 samples the outputs 1.7 ns and 2.4 ns into every half period. A master that
 follows the port protocol is modelled: a request is held until a rising edge
 with ready high captures it, and the next request is presented at once, so it
@@ -33,7 +34,9 @@ refresh, idle, recycling write, fast write or read), the period within it and
 the phase of each half period, as in the operation and slot tables of the
 architecture. Only the last period of an activity accepts a request. The input
 latches are open in the low half of that period and in the idle period
-between the two warm-up shares. The refresh follows the sequencer's divider.
+between the two warm-up shares. The address and data latches are also open in
+the high half of such a period while the request latch holds 0, that is
+unless the low half before it latched a request. The refresh follows the sequencer's divider.
 refresh_due is set at the 512th rising edge after reset release and passes two
 flip-flops, so ready is low from the period that starts at edge 514 (and every
 512 edges after it). The next accepting period then becomes the refresh, which

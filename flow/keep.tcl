@@ -1,7 +1,7 @@
 source $::env(EUPCRAM_ROOT)/flow/kept.tcl
 
 set kept [kept_cells]
-if {[llength $kept] != 46} {
-    error "expected 46 instantiated cells, found [llength $kept]"
+if {[llength $kept] != 48} {
+    error "expected 48 instantiated cells, found [llength $kept]"
 }
 set_dont_touch $kept

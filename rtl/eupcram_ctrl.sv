@@ -42,15 +42,29 @@ module eupcram_ctrl (
     // input latches
     assign idle = !busy && !clearing;
 
-    // The gate drives thirteen latch enables from the clock pin, so it is a
-    // kept or2_4, whose two-high stack opens the latches soon after the falling edge.
-    // The latches' hold against the inputs is set by this path.
+    // The gate drives the request, write and mode latch enables from the clock
+    // pin, so it is a kept or2_4, whose two-high stack opens the latches soon after
+    // the falling edge. The latches' hold against the inputs is set by this path.
     logic busy_or_clearing;
 
     assign busy_or_clearing = busy || clearing;
 
     (* keep *) sky130_fd_sc_hd__or2_4 latch_gate (
         .A(clk), .B(busy_or_clearing), .X(inputs_closed)
+    );
+
+    // The address and data latches stay open through an idle period and close
+    // only at an edge that finds the request latch set, so an idle period leaves
+    // their ten enables still. The clock passes an and2 and an or2 rather than one
+    // a21o, so that the timing of both enables is checked as a clock gate's.
+    logic capture_clock;
+    logic word_inputs_closed;
+
+    (* keep *) sky130_fd_sc_hd__and2_1 capture_gate (
+        .A(clk), .B(request), .X(capture_clock)
+    );
+    (* keep *) sky130_fd_sc_hd__or2_4 word_latch_gate (
+        .A(capture_clock), .B(busy_or_clearing), .X(word_inputs_closed)
     );
 
     // Reset clears the latches too, so a and d are never unknown after reset.
@@ -66,13 +80,13 @@ module eupcram_ctrl (
 
     for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : address_latches
         (* keep *) sky130_fd_sc_hd__dlrtn_1 latch (
-            .D(addr[bit_index]), .GATE_N(inputs_closed), .RESET_B(rst_n), .Q(address[bit_index])
+            .D(addr[bit_index]), .GATE_N(word_inputs_closed), .RESET_B(rst_n), .Q(address[bit_index])
         );
     end
 
     for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : data_latches
         (* keep *) sky130_fd_sc_hd__dlrtn_1 latch (
-            .D(din[bit_index]), .GATE_N(inputs_closed), .RESET_B(rst_n), .Q(data[bit_index])
+            .D(din[bit_index]), .GATE_N(word_inputs_closed), .RESET_B(rst_n), .Q(data[bit_index])
         );
     end
 

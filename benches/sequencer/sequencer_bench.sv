@@ -221,6 +221,7 @@ module sequencer_bench;
     int         reset_held = 0;
     logic [5:0] latched_address = 6'd0;
     logic [3:0] latched_data = 4'd0;
+    bit         request_held = 1'b0;
     logic [3:0] memory[64];
     bit         known[64];
     logic [3:0] previous_word = 4'd0;
@@ -345,10 +346,13 @@ module sequencer_bench;
         check_bit("sequencer ready", dut.sequencer.ready, ready_wanted);
         check_bit("ready", ready, ready_wanted);
 
-        if (half == 1 && latches_open()) begin
+        // The address and data latches are also open in the high half of such a
+        // period while the request latch holds 0.
+        if (latches_open() && (half == 1 || !request_held)) begin
             latched_address = addr;
             latched_data = din;
         end
+        if (half == 1 && latches_open()) request_held = req;
         check_vector("a", dut.sequencer.a, latched_address, 6);
         check_vector("d", {2'b00, dut.sequencer.d}, {2'b00, latched_data}, 4);
         if (!read_settling) check_vector("dout", {2'b00, dout}, {2'b00, read_value}, 4);
@@ -406,6 +410,7 @@ module sequencer_bench;
         reset_fall = -1.0;
         latched_address = 6'd0;
         latched_data = 4'd0;
+        request_held = 1'b0;
         read_value = 4'd0;
         read_settling = 1'b0;
     endtask

@@ -110,9 +110,11 @@ built is listed in `signoff/pending`.
 | vddl | supply | sequencer logic, tied to vdd |
 | vss | ground | |
 
-Request inputs pass through latches that are open while clk is low and ready
-is high, with a setup and a hold time of 1.5 ns about the capturing edge. A request while
-ready is low is ignored.
+Request inputs pass through latches, with a setup and a hold time of 1.5 ns
+about the capturing edge. The req, we and mode latches are open while clk is
+low and ready is high. The address and data latches stay open through idle
+periods and close at the edge that captures a request, so their enables
+switch once for each operation. A request while ready is low is ignored.
 
 Leakage drains the pump while no recycling write runs, so once in 512 clock
 periods (2.6 us at 200 MHz) the sequencer clears the pump and shares it twice
