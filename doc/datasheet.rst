@@ -17,10 +17,10 @@ for itself in supply charge: a recycling write at tt draws 36.8 fC less from
 the bit-line supply than a fast write's 118.9 fC for each bit, and driving the
 pump's share and recycle lines takes 38.4 fC (charge bench, drawn blocks
 extracted, routed sequencer), so a recycling write costs about as much supply
-charge as a fast write. Of the 198.5 uA that the macro draws at tt with writes
-and reads alternating at 50 MHz, 130.9 uA is the sequencer and its control
-lines, and the four bit slices and the bit-line precharge together take
-35.6 uA (power section). The saving
+charge as a fast write. Of the 195.7 uA that the macro draws at tt with recycling
+writes and reads alternating at 50 MHz, 128.2 uA is the sequencer and its
+control lines, and the four bit slices and the bit-line precharge together
+take 35.4 uA (power section). The saving
 grows with the bit-line capacitance, that is with the number of rows, while
 the drive of the pump's lines does not depend on it.
 
@@ -342,12 +342,18 @@ otherwise.
      - ss, 1.62 V, -40 C
      - extracted cell
      - write_trip (bit cell)
-   * - Average supply current, writes and reads at 50 MHz
+   * - Average supply current, recycling writes and reads alternating at 50 MHz
      - 200 uA
-     - 198.5 uA (130.9 uA on vddl)
+     - 195.7 uA (128.2 uA on vddl)
      - tt
      - drawn blocks extracted
      - current
+   * - Average supply current, fast writes and reads alternating at 50 MHz
+     - 200 uA
+     - 192.9 uA (121.0 uA on vddl)
+     - tt
+     - drawn blocks extracted
+     - current_fast
    * - Standby current (stretch)
      - 5 uA
      - 0.859 uA
@@ -434,7 +440,7 @@ otherwise.
      - read
    * - Average supply current, the design's own budget (project row)
      - 150 uA
-     - 198.5 uA, not met
+     - 195.7 uA, not met
      - tt
      - drawn blocks extracted
      - current
@@ -457,7 +463,8 @@ otherwise.
      - drawn blocks extracted
      - slice
 
-The average current is met by 1.5 uA. The read access over the whole range is
+The average current is met by 4.3 uA with recycling writes and by 7.1 uA
+with fast writes. The read access over the whole range is
 given in the timing table, from the read sweep (``make datasheet-sweep``).
 Further figures of the charge bench at tt: share level 0.303 and return level
 0.303 of vdd, pump nodes within -0.077 V and 0.84 V, 0.566 for the first write
@@ -468,45 +475,57 @@ over its interval, adds 1.42 fC a write.
 Power
 -----
 
-The current bench runs writes and reads alternating at 50 MHz at tt and
-meters each block of the macro through a 0 V source on each of its supply
-pins and on each of the sequencer's eight control lines. The blocks add up to
-the three supplies (``current``, tt, drawn blocks extracted, routed
-sequencer, clean CI run of fa3181a):
+The current bench runs recycling writes and reads alternating at 50 MHz at
+tt, and the fast-write bench (``current_fast``) the same traffic with each
+recycling write made a fast write and two idle periods, so that an operation
+starts every 20 ns in both. Each meters every block of the macro through a
+0 V source on each of its supply pins and on each of the sequencer's eight
+control lines. The blocks add up to the three supplies (tt, drawn blocks
+extracted, routed sequencer):
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Supply
-     - Average current
+     - Recycling writes
+     - Fast writes
    * - sequencer, its control lines left out
      - vddl
-     - 103.1 uA
+     - 101.2 uA
+     - 99.8 uA
    * - sequencer control lines: pre_n, wl_en, share, recycle, col_en, wen, rd, clear
      - vddl
-     - 27.8 uA
+     - 27.0 uA
+     - 21.2 uA
    * - sense timer with its replica word line
      - vdd
      - 12.1 uA
+     - 12.1 uA
    * - four bit slices (column mux, sense amplifier, write driver, pump)
      - vdd
-     - 17.8 uA
+     - 17.7 uA
+     - 17.7 uA
    * - bit-line and data-line precharge
      - vpre
      - 17.8 uA
+     - 22.1 uA
    * - row decoder with the word-line drivers
      - vdd
+     - 11.1 uA
      - 11.1 uA
    * - column decoder
      - vdd
      - 8.5 uA
+     - 8.5 uA
    * - bit cells
      - vdd
      - 0.4 uA
-   * - total (row ``average_current``, at most 200 uA)
+     - 0.4 uA
+   * - total (rows ``average_current`` and ``average_current_fast``, at most 200 uA)
      -
-     - 198.5 uA
+     - 195.7 uA
+     - 192.9 uA
 
 Most of the current is the sequencer's: its clock pins and flip-flops switch
 at 200 MHz whether or not an operation runs, and its lines drive the

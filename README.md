@@ -78,8 +78,9 @@ as the specification sets them.
 | read SNM of the drawn cell | 120 mV | 306.0 mV | extracted cell | worst at sf | snm (bitcell.toml) |
 | write trip point of the drawn cell (project row) | 250 mV | 547.6 mV | extracted cell | ss, 1.62 V, -40 C | write_trip (bitcell.toml) |
 | bit slice alone with its four drawn columns | 0.8 | 0.714 | drawn blocks extracted | worst at ff | slice (bitslice.toml) |
-| average supply current, writes and reads at 50 MHz | 200 uA | 198.5 uA | drawn blocks extracted | tt | current |
-| average supply current, the design's own budget (project row) | 150 uA | **198.5 uA, not met** | drawn blocks extracted | tt | current |
+| average supply current, recycling writes and reads alternating at 50 MHz | 200 uA | 195.7 uA | drawn blocks extracted | tt | current |
+| average supply current, fast writes and reads alternating at 50 MHz | 200 uA | 192.9 uA | drawn blocks extracted | tt | current_fast |
+| average supply current, the design's own budget (project row) | 150 uA | **195.7 uA, not met** | drawn blocks extracted | tt | current |
 | standby current (stretch) | 5 uA | 0.859 uA | drawn blocks extracted | ff, 1.98 V, 125 C | standby |
 | model charge ratio against the transistors | 10 % | 1.06 % | model | worst at sf | model |
 | sequencer bench, failures | 0 | 0 | RTL | none | sequencer |
