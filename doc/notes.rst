@@ -1472,20 +1472,28 @@ Gate of the address and data latches                           current  current_
 =============================================================  =======  ============  ===========
 the or2_4 of every input latch (before)                        198.51   200.41        0.773
 an or2_4 of clk and busy, clearing or not req                  --       --            --
-an and2_1 of clk and the request latch, then an or2_2          195.04   191.45        0.447
 an and2_1 of clk and the request latch, then an or2_4          195.72   192.87        0.776
+an and2_1 of clk and the request latch, then an or2_2          195.04   191.45        0.447
 =============================================================  =======  ============  ===========
 
 With req on the gate, the latches would open late whenever req settles inside
 the low half, which the inputs' 1.5 ns setup allows. The flow's clock-gating
 check on that gate then failed by 1.06 ns at the slow corner, and OpenSTA
 times no data path through a latch's enable, so the late opening could not
-be checked in its place. It was not simulated. Behind a request that follows
-the operation before it, the or2_2 opened the latches 0.57 ns later than the
-old gate and a settled 0.33 ns later, which takes most of the address budget
-in front of the read word line. The or2_4 opens them 0.30 ns later, still
-before the latest inputs arrive, so a and d settle as before. The last row
-is kept. Its and2 switches once for each request and its or2_4 once for each
+be checked in its place. It was not simulated.
+
+Behind a request that follows the operation before it, the or2_2 opens the
+latches 0.57 ns later than the old gate and a settles 0.33 ns later, still
+inside its budget. The highest unselected word line of ``pattern_fast``, where
+a late address would show, is 4.1 mV at ss and 8.7 mV at ff, against 4.2 mV
+and 8.0 mV with the or2_4 (9.7 mV at ff before). The or2_4 keeps a and d as
+early as before but draws 0.7 uA more, and its routed netlist doubled the
+Newton iterations of both current benches in the metered harness, with
+short steps in the write halves (``current`` at tt: 38,847 against 18,490
+transient iterations in ngspice runs of the two run folders, 682 s against
+362 s in signoff sim on the same machine). The clean CI run of dccb485, which had
+the or2_4, took 11.1 and 12.0 core-minutes for the two benches. The or2_2 is
+kept. Its and2 switches once for each request and its or2_2 once for each
 operation.
 
 Charge by supply over the 160 ns window of each bench, before and after (the
@@ -1495,7 +1503,7 @@ charge from a write's):
 ============  ==========================  ==========================
 Supply        current, before and after   current_fast, before and after
 ============  ==========================  ==========================
-vdd           7.982 and 7.954 pC          7.991 and 7.963 pC
-vpre          2.840 and 2.843 pC          3.548 and 3.540 pC
-vddl          20.94 and 20.52 pC          20.53 and 19.36 pC
+vdd           7.982 and 7.922 pC          7.991 and 7.944 pC
+vpre          2.840 and 2.846 pC          3.548 and 3.539 pC
+vddl          20.94 and 20.44 pC          20.53 and 19.15 pC
 ============  ==========================  ==========================

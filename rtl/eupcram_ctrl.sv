@@ -56,14 +56,15 @@ module eupcram_ctrl (
     // The address and data latches stay open through an idle period and close
     // only at an edge that finds the request latch set, so an idle period leaves
     // their ten enables still. The clock passes an and2 and an or2 rather than one
-    // a21o, so that the timing of both enables is checked as a clock gate's.
+    // a21o, so that the timing of both enables is checked as a clock gate's. An
+    // or2_2 is enough, because a and d are used only behind the clock gates.
     logic capture_clock;
     logic word_inputs_closed;
 
     (* keep *) sky130_fd_sc_hd__and2_1 capture_gate (
         .A(clk), .B(request), .X(capture_clock)
     );
-    (* keep *) sky130_fd_sc_hd__or2_4 word_latch_gate (
+    (* keep *) sky130_fd_sc_hd__or2_2 word_latch_gate (
         .A(capture_clock), .B(busy_or_clearing), .X(word_inputs_closed)
     );
 
