@@ -13,14 +13,14 @@ writes at 100 MHz. Reads run at 100 MHz in either mode.
 
 The macro is intended for descriptor and flow-table memories in network and
 optical-link chips with narrow words. At its 16 rows the pump does not yet pay
-for itself in supply charge: a recycling write at tt draws 36.8 fC less from
-the bit-line supply than a fast write's 118.9 fC for each bit, and driving the
+for itself in supply charge: a recycling write at tt draws 36.9 fC less from
+the bit-line supply than a fast write's 118.8 fC for each bit, and driving the
 pump's share and recycle lines takes 38.4 fC (charge bench, drawn blocks
 extracted, routed sequencer), so a recycling write costs about as much supply
-charge as a fast write. Of the 195.7 uA that the macro draws at tt with recycling
-writes and reads alternating at 50 MHz, 128.2 uA is the sequencer and its
+charge as a fast write. Of the 195.0 uA that the macro draws at tt with recycling
+writes and reads alternating at 50 MHz, 127.7 uA is the sequencer and its
 control lines, and the four bit slices and the bit-line precharge together
-take 35.4 uA (power section). The saving
+take 35.3 uA (power section). The saving
 grows with the bit-line capacitance, that is with the number of rows, while
 the drive of the pump's lines does not depend on it.
 
@@ -216,12 +216,12 @@ Timing
      - 519 periods
      - ready low for five periods
 
-The read access at ss and 1.62 V is 2.587 ns at -40 C, 2.516 ns at 25 C and
-2.453 ns at 125 C (``read``, drawn blocks extracted, routed sequencer). The
+The read access at ss and 1.62 V is 2.626 ns at -40 C, 2.533 ns at 25 C and
+2.457 ns at 125 C (``read``, drawn blocks extracted, routed sequencer). The
 specification's 3 ns limit is set at 125 C, and the project's row holds the
 same limit at all three temperatures. The access is longest at the cold end,
 because the sense timer fires with more split than it needs when cold
-(874 mV at -40 C against 504 mV at 125 C). The sweep over the supply range
+(795 mV at -40 C against 513 mV at 125 C). The sweep over the supply range
 (``make datasheet-sweep``) was not run on this design; its last run, on the
 synthesised sequencer and the earlier sense timer, gave the longest access
 at 1.62 V.
@@ -247,7 +247,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from one clean run of the continuous integration on a
-fresh clone of commit fa3181a (``signoff run`` on ``signoff/eupcram.toml``,
+fresh clone of commit e8bab06 (``signoff run`` on ``signoff/eupcram.toml``,
 ``signoff/sequencer.toml`` for the refresh rows, ``signoff/bitslice.toml`` for
 the slice row and ``signoff/bitcell.toml`` for the drawn cell's rows). It
 ended SIGNOFF PASS on all four. "Drawn blocks extracted" means that the drawn
@@ -272,13 +272,13 @@ otherwise.
      - Bench
    * - Pattern write and read, fast writes at 100 MHz
      - 0 errors
-     - 0 errors, highest unselected word line 9.7 mV
+     - 0 errors, highest unselected word line 8.7 mV
      - every corner
      - drawn blocks extracted
      - pattern_fast
    * - Pattern write and read, recycling writes at 50 MHz
      - 0 errors
-     - 0 errors, highest unselected word line 8.1 mV
+     - 0 errors, highest unselected word line 6.6 mV
      - every corner
      - drawn blocks extracted
      - pattern_recycle
@@ -296,19 +296,19 @@ otherwise.
      - charge
    * - Bit-line charge, recycling over fast write
      - 0.8
-     - 0.704
+     - 0.705
      - worst at ff
      - drawn blocks extracted
      - charge
    * - Total write charge, pump drive included (stretch)
      - 0.85
-     - 1.116, not met
+     - 1.118, not met
      - tt
      - drawn blocks extracted
      - charge
    * - Read access, clk to dout
      - 3 ns
-     - 2.453 ns
+     - 2.457 ns
      - ss, 1.62 V, 125 C
      - drawn blocks extracted
      - read
@@ -344,19 +344,19 @@ otherwise.
      - write_trip (bit cell)
    * - Average supply current, recycling writes and reads alternating at 50 MHz
      - 200 uA
-     - 195.7 uA (128.2 uA on vddl)
+     - 195.0 uA (127.7 uA on vddl)
      - tt
      - drawn blocks extracted
      - current
    * - Average supply current, fast writes and reads alternating at 50 MHz
      - 200 uA
-     - 192.9 uA (121.0 uA on vddl)
+     - 191.4 uA (119.7 uA on vddl)
      - tt
      - drawn blocks extracted
      - current_fast
    * - Standby current (stretch)
      - 5 uA
-     - 0.859 uA
+     - 0.866 uA
      - ff, 1.98 V, 125 C
      - drawn blocks extracted
      - standby
@@ -398,7 +398,7 @@ otherwise.
      - flow
    * - Worst hold slack, slow
      - 0 ns or more
-     - 0.594 ns
+     - 0.591 ns
      - ss_100C_1v60
      - routed layout
      - flow
@@ -434,13 +434,13 @@ otherwise.
      - ctrl_refresh
    * - Read access, clk to dout, over the temperature range (project row)
      - 3 ns
-     - 2.587 ns (2.516 ns at 25 C, 2.453 ns at 125 C)
+     - 2.626 ns (2.533 ns at 25 C, 2.457 ns at 125 C)
      - ss, 1.62 V, worst at -40 C
      - drawn blocks extracted
      - read
    * - Average supply current, the design's own budget (project row)
      - 150 uA
-     - 195.7 uA, not met
+     - 195.0 uA, not met
      - tt
      - drawn blocks extracted
      - current
@@ -463,12 +463,12 @@ otherwise.
      - drawn blocks extracted
      - slice
 
-The average current is met by 4.3 uA with recycling writes and by 7.1 uA
+The average current is met by 5.0 uA with recycling writes and by 8.6 uA
 with fast writes. The read access over the whole range is
 given in the timing table, from the read sweep (``make datasheet-sweep``).
 Further figures of the charge bench at tt: share level 0.303 and return level
-0.303 of vdd, pump nodes within -0.077 V and 0.84 V, 0.566 for the first write
-after reset, 118.9 fC for a fast write, and of a recycling write's drive 19.7
+0.303 of vdd, pump nodes within -0.077 V and 0.84 V, 0.564 for the first write
+after reset, 118.8 fC for a fast write, and of a recycling write's drive 19.7
 fC on the share line and 18.7 fC on the recycle line. Each refresh, spread
 over its interval, adds 1.42 fC a write.
 
@@ -481,7 +481,7 @@ recycling write made a fast write and two idle periods, so that an operation
 starts every 20 ns in both. Each meters every block of the macro through a
 0 V source on each of its supply pins and on each of the sequencer's eight
 control lines. The blocks add up to the three supplies (tt, drawn blocks
-extracted, routed sequencer):
+extracted, routed sequencer, clean CI run of e8bab06):
 
 .. list-table::
    :header-rows: 1
@@ -492,19 +492,19 @@ extracted, routed sequencer):
      - Fast writes
    * - sequencer, its control lines left out
      - vddl
-     - 101.2 uA
-     - 99.8 uA
+     - 101.1 uA
+     - 97.9 uA
    * - sequencer control lines: pre_n, wl_en, share, recycle, col_en, wen, rd, clear
      - vddl
-     - 27.0 uA
-     - 21.2 uA
+     - 26.7 uA
+     - 21.8 uA
    * - sense timer with its replica word line
      - vdd
-     - 12.1 uA
-     - 12.1 uA
+     - 12.0 uA
+     - 12.0 uA
    * - four bit slices (column mux, sense amplifier, write driver, pump)
      - vdd
-     - 17.7 uA
+     - 17.5 uA
      - 17.7 uA
    * - bit-line and data-line precharge
      - vpre
@@ -524,20 +524,20 @@ extracted, routed sequencer):
      - 0.4 uA
    * - total (rows ``average_current`` and ``average_current_fast``, at most 200 uA)
      -
-     - 195.7 uA
-     - 192.9 uA
+     - 195.0 uA
+     - 191.4 uA
 
 Most of the current is the sequencer's: its clock pins and flip-flops switch
 at 200 MHz whether or not an operation runs, and its lines drive the
 precharge gates of the whole array and the pump's switches. The project's own
 goal of 150 uA at tt is not met. Per bit and write at tt, the charge bench
-gives 118.9 fC of precharge charge for a fast write and 82.0 fC for the
-worst recycling one (ratio 0.690), a saving of 36.8 fC, against 19.7 fC on
+gives 118.8 fC of precharge charge for a fast write and 82.0 fC for the
+worst recycling one (ratio 0.690), a saving of 36.9 fC, against 19.7 fC on
 the share line and 18.7 fC on the recycle line, and 1.4 fC of each write's
 share of the pump refresh. The worst recycling write, all of this included,
-draws 1.116 times the supply charge of a fast write (stretch row
+draws 1.118 times the supply charge of a fast write (stretch row
 ``total_charge_ratio``, 0.85, not met). The standby current at ff, 1.98 V,
-125 C is 0.86 uA (``standby``).
+125 C is 0.87 uA (``standby``).
 
 Curves
 ------

@@ -97,15 +97,15 @@ Figure                  Result
 violations              0
 derate_pct              5
 slow_setup_ns           0.000
-slow_hold_ns            0.594
+slow_hold_ns            0.591
 fast_setup_ns           0.000
 fast_hold_ns            0.182
-slow_power_uw           370
-fast_power_uw           543
+slow_power_uw           373
+fast_power_uw           548
 ======================  ==========
 
 The setup slacks of zero at both corners are input latches that borrow time.
-Of the bounded pulses, pre_n is the tightest at the slow corner, 0.234 ns
+Of the bounded pulses, pre_n is the tightest at the slow corner, 0.249 ns
 inside its half period behind busy and the column gate. The routed netlist has the RTL's
 cells, the repair's buffers and one capacitor to vss for each net, with the
 net's total capacitance from the SPEF. Tap and fill cells are left out,

@@ -1492,8 +1492,13 @@ Newton iterations of both current benches in the metered harness, with
 short steps in the write halves (``current`` at tt: 38,847 against 18,490
 transient iterations in ngspice runs of the two run folders, 682 s against
 362 s in signoff sim on the same machine). The clean CI run of dccb485, which had
-the or2_4, took 11.1 and 12.0 core-minutes for the two benches. The or2_2 is
-kept. Its and2 switches once for each request and its or2_2 once for each
+the or2_4, took 11.1 and 12.0 core-minutes for the two benches, and that of
+e8bab06, with the or2_2, 5.7 and 6.1. The or2_2 is kept. In that run the read
+access at ss, 1.62 V is 2.626 ns at -40 C against 2.587 ns before, with sae
+1.657 ns after the clock edge against 1.613 ns, and 2.457 ns at 125 C against
+2.453 ns, within the 3 ns rows. The read bench reads one address, so the
+address latches are not on its path, and the change comes through the routed
+clock pin and access gate. Its and2 switches once for each request and its or2_2 once for each
 operation.
 
 Charge by supply over the 160 ns window of each bench, before and after (the

@@ -24,11 +24,10 @@ SIDE_RUN_KB = 0.85 * GIB_KB
 BASE_KB = 0.8 * GIB_KB
 
 # CPU time of each configuration's whole signoff run and its longest single run,
-# in minutes, from the run folders of the CI run of b29c61a on eight cores with five
-# macro runs at once, whose model bench failed at once, so the macro's figure adds
-# the model's 6 minutes of the run before; the clean run of fa3181a, with four macro
-# runs at once, took 151 and 10 minutes (README, CI)
-MACRO = {"minutes": 160.0, "longest": 16.5}
+# in minutes, from the run folders of CI runs on eight cores: the macro's minutes
+# from the clean run of e8bab06 with four macro runs at once (README, CI), the
+# longest macro run and the small configurations from the run of b29c61a with five
+MACRO = {"minutes": 169.2, "longest": 16.5}
 SIDE = [
     {"config": "sequencer", "minutes": 30.2, "longest": 10.2},
     {"config": "bitcell", "minutes": 0.2, "longest": 0.1},

@@ -45,9 +45,9 @@ The datasheet (`doc/datasheet.rst`) is the reference for users of the macro:
 pins, slot timing, operating conditions, the electrical table with every row
 of the specification and of the project, the current of each block, and the
 main curves. Its figures and the table below are from the clean CI run of
-commit fa3181a on a fresh clone with an empty HOME (41 minutes on 8
-cores, 30.5 % of the memory free at its peak), which ended SIGNOFF PASS on
-every configuration: `signoff/eupcram.toml` (25 of 25 rows, 3 of 3 planted
+commit e8bab06 on a fresh clone with an empty HOME (46 minutes on 8
+cores, 30.7 % of the memory free at its peak), which ended SIGNOFF PASS on
+every configuration: `signoff/eupcram.toml` (26 of 26 rows, 3 of 3 planted
 faults caught), `signoff/sequencer.toml`, `signoff/bitslice.toml` (the slice
 row on the drawn column, cell and word-line driver, 2 of 2 layout faults
 caught) and `signoff/bitcell.toml` (the drawn cell's read SNM and write trip).
@@ -68,25 +68,25 @@ as the specification sets them.
 | pattern, recycling writes at 50 MHz | 0 errors | 0 errors | drawn blocks extracted | every corner | pattern_recycle |
 | reads through the bit slice under mismatch | 0 errors | 0 errors in 30 samples | drawn blocks extracted | tt | sense |
 | bit-line charge, recycling over fast write, typical | 0.7 | 0.690 | drawn blocks extracted | tt | charge |
-| bit-line charge, recycling over fast write, every corner | 0.8 | 0.704 | drawn blocks extracted | worst at ff | charge |
-| total write charge, pump drive included (stretch) | 0.85 | **1.116, not met** | drawn blocks extracted | tt | charge |
-| read access, clock pin to dout | 3 ns | 2.453 ns | drawn blocks extracted | ss, 1.62 V, 125 C | read |
-| read access over the temperature range (project row) | 3 ns | 2.587 ns | drawn blocks extracted | ss, 1.62 V, worst at -40 C | read |
+| bit-line charge, recycling over fast write, every corner | 0.8 | 0.705 | drawn blocks extracted | worst at ff | charge |
+| total write charge, pump drive included (stretch) | 0.85 | **1.118, not met** | drawn blocks extracted | tt | charge |
+| read access, clock pin to dout | 3 ns | 2.457 ns | drawn blocks extracted | ss, 1.62 V, 125 C | read |
+| read access over the temperature range (project row) | 3 ns | 2.626 ns | drawn blocks extracted | ss, 1.62 V, worst at -40 C | read |
 | read SNM | 120 mV | 314.8 mV | schematic | worst at sf | snm |
 | read SNM, mean minus 3 sigma | 40 mV | 250.0 mV | schematic | worst at sf, 30 samples | snm |
 | write trip point | 250 mV | 537.6 mV | schematic | ss, 1.62 V, -40 C | write_trip |
 | read SNM of the drawn cell | 120 mV | 306.0 mV | extracted cell | worst at sf | snm (bitcell.toml) |
 | write trip point of the drawn cell (project row) | 250 mV | 547.6 mV | extracted cell | ss, 1.62 V, -40 C | write_trip (bitcell.toml) |
 | bit slice alone with its four drawn columns | 0.8 | 0.714 | drawn blocks extracted | worst at ff | slice (bitslice.toml) |
-| average supply current, recycling writes and reads alternating at 50 MHz | 200 uA | 195.7 uA | drawn blocks extracted | tt | current |
-| average supply current, fast writes and reads alternating at 50 MHz | 200 uA | 192.9 uA | drawn blocks extracted | tt | current_fast |
-| average supply current, the design's own budget (project row) | 150 uA | **195.7 uA, not met** | drawn blocks extracted | tt | current |
-| standby current (stretch) | 5 uA | 0.859 uA | drawn blocks extracted | ff, 1.98 V, 125 C | standby |
+| average supply current, recycling writes and reads alternating at 50 MHz | 200 uA | 195.0 uA | drawn blocks extracted | tt | current |
+| average supply current, fast writes and reads alternating at 50 MHz | 200 uA | 191.4 uA | drawn blocks extracted | tt | current_fast |
+| average supply current, the design's own budget (project row) | 150 uA | **195.0 uA, not met** | drawn blocks extracted | tt | current |
+| standby current (stretch) | 5 uA | 0.866 uA | drawn blocks extracted | ff, 1.98 V, 125 C | standby |
 | model charge ratio against the transistors | 10 % | 1.06 % | model | worst at sf | model |
 | sequencer bench, failures | 0 | 0 | RTL | none | sequencer |
 | sequencer reset test, unknown outputs | 0 | 0 | RTL | none | sequencer |
 | flow: violations, derate | 0, 5 % | 0, 5 % | routed layout | slow and fast | flow |
-| flow: slow setup and hold slack | 0 ns | 0.000 ns, 0.594 ns | routed layout | slow | flow |
+| flow: slow setup and hold slack | 0 ns | 0.000 ns, 0.591 ns | routed layout | slow | flow |
 | flow: fast setup and hold slack | 0 ns | 0.000 ns, 0.182 ns | routed layout | fast | flow |
 | sequencer schedule and refresh interval (project rows) | 0 errors, 512 to 519 periods | 0, 515 | routed sequencer | tt, ss, ff | ctrl_refresh |
 
@@ -291,38 +291,43 @@ two runs at once on 2 cores.
 
 | Run (fresh clone, empty HOME, nothing else running) | Wall time | Memory used at peak | Free at peak | Sign-off core-minutes |
 | --- | --- | --- | --- | --- |
+| commit e8bab06, 8 cores, drawn array, fast-write current bench | 46 minutes | 16.30 of 23.54 GB | 30.7 % | 202.5 |
 | commit fa3181a, 8 cores, drawn column, cell and word-line driver | 41 minutes | 16.37 of 23.54 GB | 30.5 % | 188.7 |
 | commit 2bd9bf8, 8 cores, estimated array | 26 minutes | 16.40 of 23.54 GB | 30.3 % | 152.3 |
 | commit 0b1bb4d, 2 cores (`taskset -c 0,1`), estimated array | 92 minutes | 6.27 of 23.54 GB | 73.4 % | 164.2 |
 
-Core-minutes of each bench in the run of fa3181a (wall time of each
+Core-minutes of each bench in the run of e8bab06 (wall time of each
 single-threaded run, from its run folder; four macro runs and two sequencer
 runs at once, so each run shares the memory bandwidth with five others), with
-the run of 2bd9bf8 on the estimated array beside it:
+the run of fa3181a beside it:
 
-| Bench | Configuration | Runs | Core-minutes | Estimated array |
+| Bench | Configuration | Runs | Core-minutes | Run of fa3181a |
 | --- | --- | --- | --- | --- |
-| charge | eupcram | 5 | 64.6 | 51.4 |
-| pattern_recycle | eupcram | 5 | 31.8 | 22.0 |
-| ctrl_refresh | sequencer | 3 | 28.4 | 30.9 |
-| pattern_fast | eupcram | 5 | 23.9 | 16.9 |
-| slice | bitslice | 5 | 9.6 | 5.6 |
-| model | eupcram | 5 | 8.0 | 6.1 |
-| read | eupcram | 3 | 6.5 | 4.7 |
-| current | eupcram | 1 | 5.4 | 5.3 |
-| sense | eupcram | 30 | 3.3 | 2.9 |
-| standby | eupcram | 1 | 2.5 | 2.2 |
-| planted faults (builds and reruns) | eupcram, bitslice | 11 | 1.8 | 1.3 |
-| flow (OpenROAD on every core, wall time) | eupcram | 1 | 1.0 | 1.2 |
-| snm, pump_idle, write_trip, sequencer | eupcram, bitcell | 168 | 1.9 | 2.0 |
-| total | | 243 | 188.7 | 152.3 |
+| charge | eupcram | 5 | 68.3 | 64.6 |
+| pattern_recycle | eupcram | 5 | 34.2 | 31.8 |
+| pattern_fast | eupcram | 5 | 26.9 | 23.9 |
+| ctrl_refresh | sequencer | 3 | 25.7 | 28.4 |
+| model | eupcram | 5 | 8.5 | 8.0 |
+| slice | bitslice | 5 | 7.2 | 9.6 |
+| read | eupcram | 3 | 7.0 | 6.5 |
+| current_fast | eupcram | 1 | 6.1 | |
+| current | eupcram | 1 | 5.7 | 5.4 |
+| sense | eupcram | 30 | 4.5 | 3.3 |
+| standby | eupcram | 1 | 2.8 | 2.5 |
+| planted faults (builds and reruns) | eupcram, bitslice | 11 | 2.2 | 1.8 |
+| flow (OpenROAD on every core, wall time) | eupcram | 1 | 0.9 | 1.0 |
+| snm, pump_idle, write_trip, sequencer | eupcram, bitcell | 168 | 2.4 | 1.9 |
+| total | | 244 | 202.5 | 188.7 |
 
 The bit cell's configuration adds its five snm runs and one write_trip run,
 0.1 core-minutes in all. The drawn columns add about 5,900 capacitors and make
 each macro run a quarter to a half longer and 0.6 GB larger. No 2-core run was
 made on the drawn array. From the core-minutes above, `tools/signoff_jobs.py`
-estimates 103 minutes of sign-off on 2 cores, to which `make test` adds about
+estimates 108 minutes of sign-off on 2 cores, to which `make test` adds about
 5, which is within CI's limit of 120 minutes but not within the project's 75.
+The fast-write current bench adds one run of about 6 core-minutes. Benches
+that the change between the two runs did not touch (model, sense) took 6 to
+36 % longer in the run of e8bab06, so part of the growth is the machine's.
 Both the 8-core time and the core-minutes are above the project's budgets
 (pending `ci_core_minutes`).
 
